@@ -46,19 +46,19 @@ rpwm pwm_src PWM 50
 
 * logic controls, through 1 kOhm as from the calibration logic
 * The trial's first period starts at 0.7 us. The logic clock runs 7.1 ns after PWM, so the
-* integrators are released 367.5 ns into that period, early ends after the fourth falling edge
+* integrators are released 367.5 ns into that period, early ends after the second falling edge
 * and the strobe comes 127.5 ns after the next rising edge.
 ven en_src 0 {vdd}
 ren en_src di_en 1k
 vint_rst int_rst_src 0 pwl(0 {vdd} 1.0673u {vdd} 1.0675u 0)
 rint_rst int_rst_src di_int_rst 1k
-vearly early_src 0 pwl(0 0 1.0673u 0 1.0675u {vdd} 3.0273u {vdd} 3.0275u 0)
+vearly early_src 0 pwl(0 0 1.0673u 0 1.0675u {vdd} 2.0273u {vdd} 2.0275u 0)
 rearly early_src di_early 1k
 vquiet_hi quiet_hi_src 0 pulse(0 {vdd} 0.2873u 200p 200p 159.8n 500n)
 rquiet_hi quiet_hi_src di_quiet_hi 1k
 vquiet_lo quiet_lo_src 0 pulse({vdd} 0 0.2473u 200p 200p 239.8n 500n)
 rquiet_lo quiet_lo_src di_quiet_lo 1k
-vstrobe strobe_src 0 pwl(0 0 3.3273u 0 3.3275u {vdd} 3.3673u {vdd} 3.3675u 0)
+vstrobe strobe_src 0 pwl(0 0 2.3273u 0 2.3275u {vdd} 2.3673u {vdd} 2.3675u 0)
 rstrobe strobe_src di_strobe 1k
 vlong long_src 0 0
 rlong_p long_src di_long_p 1k
@@ -117,17 +117,17 @@ alterparam csub_pf=6
 alterparam cerr_pf=0
 alterparam skew_ps=-40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set edges6_low = "$&pn"
 
 alterparam skew_ps=40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set edges6_high = "$&pn"
 
@@ -141,17 +141,17 @@ echo "edges6: P - N $edges6_low mV at -40 ps, $edges6_high mV at 40 ps"
 alterparam csub_pf=16
 alterparam skew_ps=-40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set edges16_low = "$&pn"
 
 alterparam skew_ps=40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set edges16_high = "$&pn"
 
@@ -167,17 +167,17 @@ alterparam csub_pf=6
 alterparam cerr_pf=0.33
 alterparam skew_ps=-40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set step6_low = "$&pn"
 
 alterparam skew_ps=40
 reset
-tran 0.1n 3.33u 0 1n
-meas tran p_end find v(vout_p) at=3.327u
-meas tran n_end find v(vout_n) at=3.327u
+tran 0.1n 2.33u 0 1n
+meas tran p_end find v(vout_p) at=2.327u
+meas tran n_end find v(vout_n) at=2.327u
 let pn = 1000*(n_end - p_end)
 set step6_high = "$&pn"
 

@@ -1,13 +1,13 @@
 mote-null loop: calibration from EN, then reduction at 2 MHz, edge skew and power after DONE
-* Netlists: each block's schematic from netlist/, which signoff substitutes; no layout is extracted yet.
+* Netlists: each block's schematic from netlist/ and the extracted layout of the drawn core, which signoff substitutes.
 * Runs the whole circuit (every analog block as transistors, the calibration
-* logic through d_cosim) and writes the pin over 8 periods before EN and 8
+* logic through d_cosim) and writes the pin over 4 periods before EN and 4
 * periods starting one period after DONE, for tools/reduction.tcl.
 
 .include ../netlist/mote_null.spice
 
 .param vdd=1.8 vdd5=5.0 csub_pf=10.25 ripple_mvpp=0
-.param t_pwm=1.2u t_en=6u
+.param t_pwm=1.2u t_en=4.05u
 .param t_sw={t_pwm + 4.1n}
 
 * supplies, ramped from 0 in 1 us, with 10 MHz ripple in series with VDD
@@ -64,44 +64,56 @@ cscode2 SCODE2 0 1p
 cscode1 SCODE1 0 1p
 cscode0 SCODE0 0 1p
 
-.save v(half) v(half5) v(PIN) v(vsw) v(xdut.b_fix) v(DONE) v(EN) v(VDD) v(VDD5) i(vvdd) i(vvdd5)
+.save v(half) v(half5) v(PIN) v(vsw) v(DONE) v(EN) v(VDD) v(VDD5) i(vvdd) i(vvdd5)
 + v(xdut.vout_p) v(xdut.vout_n) v(xdut.di_strobe) v(xdut.do_cmp)
++ v(xdut.di_chalf) v(xdut.b_fix) v(xdut.b_half) v(xdut.b4) v(xdut.b3) v(xdut.b2) v(xdut.b1) v(xdut.b0)
 + v(CCODE4) v(CCODE3) v(CCODE2) v(CCODE1) v(CCODE0) v(SCODE3) v(SCODE2) v(SCODE1) v(SCODE0)
 
 .option klu
 
 .control
 set num_threads=1
-tran 0.25n 31.5u 0 2n
+
+* ngspice keeps trtol at 1 for the co-simulated logic. xtrtol is left unset,
+* because at 7 and at 2 it moved the edges of V_CP by 18 to 29 ps.
+
+* DONE comes 24 periods after EN at 4.05 us, and the run ends after one more
+* period and the four measured ones.
+let periods = 4
+let t_stop = 18.7u
+tran 0.25n $&t_stop 0 2n
 
 * calibration time
-* A run whose DONE never rises reports its whole length, 31.5 us, as the
-* calibration time and is measured over its last 8 periods.
+* A run whose DONE never rises reports its whole length as the calibration
+* time and is measured over its last four periods.
 let level = v(half)[0]
 let level5 = v(half5)[0]
-let t_end = time[length(time) - 1]
+meas tran t_en when v(EN)=$&level rise=1
+let last = length(time) - 1
+let t_end = time[last]
 let t_done = t_end
 let cal_time_us = t_end / 1u
 let done_at = -1
 meas tran done_at when v(DONE)=$&level rise=1
 if done_at gt 0
   let t_done = done_at
-  let cal_time_us = (t_done - 6u) / 1u
+  let cal_time_us = (t_done - t_en) / 1u
 end
 echo "cal_time_us = $&cal_time_us"
 
 * measured periods start 50 ns before a rising PWM edge, away from every edge
+let t_record = periods * 500n
 let t_from = 1.2u - 50n + 500n * ceil((t_done + 500n - 1.2u + 50n) / 500n)
-if t_from + 4u gt t_end
-  let t_from = 1.2u - 50n + 500n * floor((t_end - 4u - 1.2u + 50n) / 500n)
+if t_from + t_record gt t_end
+  let t_from = 1.2u - 50n + 500n * floor((t_end - t_record - 1.2u + 50n) / 500n)
 end
 
 * landing codes
-let ccode = 16 * (v(CCODE4)[length(time) - 1] gt 0.9) + 8 * (v(CCODE3)[length(time) - 1] gt 0.9)
-let ccode = ccode + 4 * (v(CCODE2)[length(time) - 1] gt 0.9) + 2 * (v(CCODE1)[length(time) - 1] gt 0.9)
-let ccode = ccode + (v(CCODE0)[length(time) - 1] gt 0.9)
-let scode = 8 * (v(SCODE3)[length(time) - 1] gt 0.9) + 4 * (v(SCODE2)[length(time) - 1] gt 0.9)
-let scode = scode + 2 * (v(SCODE1)[length(time) - 1] gt 0.9) + (v(SCODE0)[length(time) - 1] gt 0.9)
+let ccode = 16 * (v(CCODE4)[last] gt 0.9) + 8 * (v(CCODE3)[last] gt 0.9)
+let ccode = ccode + 4 * (v(CCODE2)[last] gt 0.9) + 2 * (v(CCODE1)[last] gt 0.9)
+let ccode = ccode + (v(CCODE0)[last] gt 0.9)
+let scode = 8 * (v(SCODE3)[last] gt 0.9) + 4 * (v(SCODE2)[last] gt 0.9)
+let scode = scode + 2 * (v(SCODE1)[last] gt 0.9) + (v(SCODE0)[last] gt 0.9)
 echo "ccode = $&ccode"
 echo "scode = $&scode"
 
@@ -123,56 +135,38 @@ while strobe lt 12
   let strobe = strobe + 1
 end
 
-* skew of every edge over the 8 measured periods
-let skew_rise = vector(8)
-let skew_fall = vector(8)
-let edge = 0
-while edge lt 8
-  let number = edge + 1
-  meas tran sw_rise when v(vsw)=$&level5 rise=$&number from=$&t_from
-  meas tran cp_fall when v(xdut.b_fix)=$&level5 fall=$&number from=$&t_from
-  meas tran sw_fall when v(vsw)=$&level5 fall=$&number from=$&t_from
-  meas tran cp_rise when v(xdut.b_fix)=$&level5 rise=$&number from=$&t_from
-  let skew_rise[edge] = (cp_fall - sw_rise) / 1p
-  let skew_fall[edge] = (cp_rise - sw_fall) / 1p
-  let edge = edge + 1
-end
-let skew_rise_ps = skew_rise[0]
-let skew_fall_ps = skew_fall[0]
-let edge = 1
-while edge lt 8
-  if abs(skew_rise[edge]) gt abs(skew_rise_ps)
-    let skew_rise_ps = skew_rise[edge]
-  end
-  if abs(skew_fall[edge]) gt abs(skew_fall_ps)
-    let skew_fall_ps = skew_fall[edge]
-  end
-  let edge = edge + 1
-end
-let skew_ps = abs(skew_rise_ps)
-if abs(skew_fall_ps) gt skew_ps
-  let skew_ps = abs(skew_fall_ps)
-end
-echo "skew_rise_ps = $&skew_rise_ps"
-echo "skew_fall_ps = $&skew_fall_ps"
-echo "skew_ps = $&skew_ps"
+* slices that the codes drive
+let driven = vector(7)
+let driven[0] = 1
+let driven[1] = v(xdut.di_chalf)[last] gt level
+let driven[2] = v(CCODE4)[last] gt 0.9
+let driven[3] = v(CCODE3)[last] gt 0.9
+let driven[4] = v(CCODE2)[last] gt 0.9
+let driven[5] = v(CCODE1)[last] gt 0.9
+let driven[6] = v(CCODE0)[last] gt 0.9
+.endc
 
+.include ../tools/skew.inc
+
+.control
 * power from both supplies over the measured periods
-let t_to = t_from + 4u
+let t_to = t_from + t_record
 let supply_power = v(VDD) * i(vvdd) + v(VDD5) * i(vvdd5)
 meas tran power_w avg supply_power from=$&t_from to=$&t_to
 let power_mw = power_w / 1m
 echo "power_mw = $&power_mw"
 
-* pin records for the reduction measurement, on a 0.25 ns grid
+* pin records for the reduction measurement, on a 0.25 ns grid, the disabled
+* one ending before EN
+let samples = floor(t_record / 0.25n + 0.5)
 linearize v(PIN)
 let step = 0.25n
-let first = floor(2u / step + 0.5)
-let last = first + 16000 - 1
+let first = floor((tran1.t_en - 50n - tran1.t_record) / step + 0.5)
+let last = first + tran1.samples - 1
 let disabled_time = time[$&first, $&last]
 let disabled_pin = v(PIN)[$&first, $&last]
 let first = floor(tran1.t_from / step + 0.5)
-let last = first + 16000 - 1
+let last = first + tran1.samples - 1
 let enabled_time = time[$&first, $&last]
 let enabled_pin = v(PIN)[$&first, $&last]
 setplot new

@@ -1,9 +1,9 @@
 `default_nettype none
 
 module cal_fsm #(
-  parameter int START_PERIODS = 4,
-  parameter int LONG_PERIODS = 2,
-  parameter int EARLY_PERIODS = 4,
+  parameter int START_PERIODS = 2,
+  parameter int LONG_PERIODS = 1,
+  parameter int EARLY_PERIODS = 2,
   parameter int LONG_CYCLES = 6,
   parameter int STROBE_CYCLES = 2,
   parameter int READ_CYCLES = 3,

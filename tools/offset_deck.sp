@@ -1,7 +1,7 @@
 mote-null sense chain: one C_CAN decision with a C_CAN error made in the bench
 * Template for tools/offset.tcl, which fills in the fields between @ signs.
 * The sense chain (bias, sense, both integrators, comparator) sees one
-* settling period and two periods of long windows, timed as the calibration
+* settling period and one period of long windows, timed as the calibration
 * logic times them, and its comparator is read after the strobe.
 
 .include @HEADER@
@@ -30,9 +30,8 @@ cbus PIN 0 100p
 
 * logic controls, driven through 1 kOhm as by the calibration logic
 * The sense switch opens at every PWM edge and closes after the windows.
-* PWM rises at 0.2, 0.7, 1.2, 1.7 and 2.2 us. The integrators settle in the
-* second period, integrate in the third and fourth, and are strobed early in
-* the fifth.
+* PWM rises at 0.2, 0.7, 1.2 and 1.7 us. The integrators settle in the
+* second period, integrate in the third, and are strobed early in the fourth.
 ven en_src 0 {vdd}
 ren en_src di_en 1k
 vint_rst int_rst_src 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
@@ -43,13 +42,13 @@ vrst rst_src 0 pwl(0 0 0.2001u 0 0.2003u {vdd} 0.3701u {vdd} 0.3703u 0 0.4001u 0
 + 1.5701u {vdd} 1.5703u 0 1.7001u 0 1.7003u {vdd} 1.8701u {vdd} 1.8703u 0 1.9001u 0 1.9003u {vdd}
 + 2.0701u {vdd} 2.0703u 0 2.2001u 0 2.2003u {vdd} 2.3701u {vdd} 2.3703u 0)
 rrst rst_src di_rst_b 1k
-vlong_p long_p_src 0 pwl(0 0 1.247u 0 1.2472u {vdd} 1.367u {vdd} 1.3672u 0 1.747u 0 1.7472u {vdd} 1.867u {vdd} 1.8672u 0)
+vlong_p long_p_src 0 pwl(0 0 1.247u 0 1.2472u {vdd} 1.367u {vdd} 1.3672u 0)
 rlong_p long_p_src win_p_long 1k
-vlong_n long_n_src 0 pwl(0 0 1.447u 0 1.4472u {vdd} 1.567u {vdd} 1.5672u 0 1.947u 0 1.9472u {vdd} 2.067u {vdd} 2.0672u 0)
+vlong_n long_n_src 0 pwl(0 0 1.447u 0 1.4472u {vdd} 1.567u {vdd} 1.5672u 0)
 rlong_n long_n_src win_n_long 1k
 vearly early_src 0 0
 rearly early_src win_early 1k
-vstrobe strobe_src 0 pwl(0 0 2.3271u 0 2.3273u {vdd} 2.3671u {vdd} 2.3673u 0)
+vstrobe strobe_src 0 pwl(0 0 1.8271u 0 1.8273u {vdd} 1.8671u {vdd} 1.8673u 0)
 rstrobe strobe_src di_strobe 1k
 
 * sense chain
@@ -70,15 +69,15 @@ cdo do_cmp VSS 5f
 
 .control
 set num_threads=1
-tran 0.25n 2.5u 0 2n
+tran 0.25n 2u 0 2n
 meas tran pin_before find v(PIN) at=1.199u
 meas tran pin_after find v(PIN) at=1.215u
 let pin_step_v = pin_after - pin_before
 echo "pin_step_v = $&pin_step_v"
-meas tran vout_p_v find v(vout_p) at=2.327u
-meas tran vout_n_v find v(vout_n) at=2.327u
-meas tran cmp_v find v(do_cmp) at=2.45u
-meas tran vdd_v find v(VDD) at=2.45u
+meas tran vout_p_v find v(vout_p) at=1.827u
+meas tran vout_n_v find v(vout_n) at=1.827u
+meas tran cmp_v find v(do_cmp) at=1.95u
+meas tran vdd_v find v(VDD) at=1.95u
 .endc
 
 .end
