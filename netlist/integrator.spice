@@ -2,20 +2,22 @@
 * input paths
 * Both paths work between the follower outputs near 0.25 V, where thin nmos switches conduct at every corner.
 XSL vsense_buf gate_long long VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, about 1 % of R_long
-XRL long nb VSS sky130_fd_pr__res_high_po w=0.35 l=223.7 $ 224 kOhm, long-mode gain with C_INT
+XRL long nb VSS sky130_fd_pr__res_high_po w=0.35 l=111.8 $ 112 kOhm, long-mode gain in one period with C_INT
 XSE vsense_buf gate_early early VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 kOhm, small against R_early
 XRE early nb VSS sky130_fd_pr__res_high_po w=1 l=48.0 $ 16 kOhm, early-mode gain with C_INT
-XSB nb di_rst vcm_buf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles XCX in 10 ns
+XSB nb di_rst vcm_buf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles nb in 20 ns
 
 * hold and integrating capacitors
-* Within a window the ota barely moves, so the charge lands on XCX in series with XCS (1.6 pF, 26 ns
-* with R_early) and the ota moves it into C_INT afterwards. XCS goes to vcm so that vcm steps reach
+* Within a window the ota barely moves, so the charge lands on XCH and on XCX in series with XCS
+* (13.6 pF, 218 ns with R_early, flat within 5 % over an 11 ns window), and the ota moves the share
+* held by XCX, about 40 %, into C_INT afterwards. XCS goes to vcm so that vcm steps reach
 * both ota inputs alike. A reset stores the ota offset and the 0.6 V from nb to sum on XCX.
 * The reset lasts 120 ns and the ota charges the whole 10 pF at sum through XSR, so the island is kept
 * small and the ota fast. A slower reset leaves part of the last trial for the next one, amplified 50x.
-XCX sum nb sky130_fd_pr__cap_mim_m3_1 W=63.25 L=63.25 $ 8 pF, R_early times XCX is 128 ns against the droop
+XCX sum nb sky130_fd_pr__cap_mim_m3_1 W=63.25 L=63.25 $ 8 pF, couples nb to the summing node
 XCS sum vcm sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 $ 2 pF, holds sum within a window, 50 C_INT
 XCI sum vout sky130_fd_pr__cap_mim_m3_1 W=4.47 L=4.47 $ 40 fF, C_INT, 0.64 ns with R_early
+XCH nb VSS sky130_fd_pr__cap_mim_m3_1 W=77.5 L=77.5 $ 12 pF on nb, flat early weight with R_early
 
 * window switch drivers
 * The long switch turns off slowly, so most of its channel charge leaves through the follower, and
