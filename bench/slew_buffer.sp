@@ -9,10 +9,16 @@ slew buffer midpoint, steps and edges over the slew code
 .include ../netlist/slew_buffer.spice
 .include ../netlist/cap_bank.spice
 
-* supplies and bias
+* supplies
 vdd VDD 0 {vdd}
 vdd5 VDD5 0 {vdd5}
-ibias VDD i_slew 10u
+
+* i_slew stand-in
+* The bias block makes i_slew from a MIM capacitor switched at CLK, so it follows VDD5 and the
+* MIM corner. The corner factor is read from the kit's MIM area parameters for a 0.25 pF unit.
+.param mim_factor={sw_cap_mim_ca*pow(11.03+sw_cap_mim_dw*1e6, 2)/(2e-15*pow(11.18, 2))}
+ibias VDD i_slew {10u*vdd5/5*mim_factor}
+rbias i_slew 0 1g
 
 * pwm_d stand-in, 2 MHz at 40 % duty
 vpwm pwm_src 0 pulse(0 {vdd} 20n 200p 200p 199.8n 500n)
@@ -74,6 +80,7 @@ let pwr = -1
 * runs 0 to 15 step the slew code, run 16 adds the half step at code 8,
 * runs 17 and 18 repeat code 8 with ccode 0 and 31, runs 19 and 20 are codes 0 and 15
 * with the half step
+* Only run 8 covers a whole period, for the power; the others stop after both edges.
 foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   if $run < 16
     alterparam scode = $run
@@ -97,8 +104,12 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   if $run = 20
     alterparam scode = 15
   end
+  let tstop = 245e-9
+  if $run = 8
+    let tstop = 515e-9
+  end
   reset
-  tran 20p 515n 0 40p
+  tran 20p $&tstop 0 40p
   let hv = v(VDD)[0]/2
   let h5 = v(VDD5)[0]/2
   let l5 = v(VDD5)[0]*0.1
@@ -158,6 +169,10 @@ while k < 16
     echo "mid_ns_$&k = $&m"
   end
   let k = k + 1
+end
+if ok[8] = 1
+  let m = mid[8]*1e9
+  echo "mid8_ns = $&m"
 end
 if ok[16] = 1
   let m = mid[16]*1e9

@@ -7,8 +7,8 @@ XM3 in_lv inb_lv VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 XM4 in_lv inb_lv VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ extra stage balances the two input paths
 
 * cross-coupled stage
-XM5 nb in_lv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wins over XM7 with 1.62 V on its gate
-XM6 na inb_lv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ wins over XM8 with 1.62 V on its gate
+XM5 nb in_lv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ wide, so the fight with XM7 moves less with VDD5
+XM6 na inb_lv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ wide, so the fight with XM8 moves less with VDD5
 XM7 nb na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, sets the slow edge
 XM8 na nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak, sets the slow edge
 
@@ -16,7 +16,7 @@ XM8 na nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 
 * Both thresholds sit low so that the slow rising edges of na and nb are caught early and the
 * two output delays come out equal.
 XM9 out nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ rise and fall delays within 40 ps
-XM10 out nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ rise and fall delays within 40 ps
+XM10 out nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08  $ rise and fall delays within 40 ps
 XM11 outb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ rise and fall delays within 40 ps
 XM12 outb na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ rise and fall delays within 40 ps
 
