@@ -102,16 +102,49 @@ Comparisons in ngspice's control language
    loop testbench uses ``gt`` and ``lt``.
 
 Run time of the loop
-   Four loop runs at tt beside nine other simulations on 8 cores had not
-   finished after 40 minutes. The whole circuit holds about 830 devices,
-   and a Newton iteration takes about 4 ms, nearly all of it in device
-   evaluation: the first 3 us alone take 24,480 iterations and 104 s of
-   one core, and the first 10 us about 650 s. With the co-simulated logic
-   present ngspice keeps trtol at 1, so setting trtol to 3 or 7 changed
-   nothing; Gear integration took 16 % more iterations, looser abstol and
-   vntol 5 % fewer and a 5 ns step limit 6 % fewer, too little to pay
-   for looser tolerances. KLU is kept, and the loop bench's run limit is
-   75 minutes.
+   A loop point took 35 to 45 minutes of one core at the first circuit, and
+   CI 102 to 113 minutes on 8 cores. ngspice keeps trtol at 1 for the whole
+   circuit because of the co-simulated logic, and ``.options trtol`` does
+   not reach it. ``set xtrtol=7`` does, and about halved the run time, but
+   against a reference run at trtol 1 it moved V_CP's edges by 17 to 19 ps
+   and the reduction at 6 pF from 74.9 to 65.5 dB, with the same codes.
+   ``set xtrtol=2`` moved them by 8 to 29 ps. Neither is kept. The run was
+   shortened instead: EN at 4.05 us, both pin records over four periods,
+   and a calibration of 24 periods in place of 39 (two start periods, one
+   period of long windows, two of early windows). On the first circuit at
+   tt this landed on the same codes as the reference at 6, 10.25 and 16 pF,
+   with the skew within 0.6 ps and the reduction within 0.5, 0.004 and
+   0.12 dB, and a loop point took 10 minutes beside four to six other
+   simulations on 8 cores.
+
+   .. list-table:: loop at tt, first circuit (schematic), ``signoff sim ... loop``
+      :header-rows: 1
+
+      * - settings
+        - C_SUB
+        - codes
+        - reduction
+        - skew, worst slice
+      * - reference: trtol 1, 39 periods, EN at 6 us, 8-period records
+        - 6 / 10.25 / 16 pF
+        - 4/11, 12/10, 24/8
+        - 74.90 / 32.248 / 62.54 dB
+        - 119.0 / 118.9 / 196.5 ps
+      * - xtrtol 7, reference otherwise
+        - 6 / 16 pF
+        - 4/11, 24/8
+        - 65.46 / 59.64 dB
+        - 99.8 / 213.0 ps
+      * - xtrtol 2, shorter run and calibration
+        - 6 / 16 pF
+        - 4/11, 24/8
+        - 77.59 / 63.31 dB
+        - 148.1 / 204.8 ps
+      * - trtol 1, shorter run and calibration (kept)
+        - 6 / 10.25 / 16 pF
+        - 4/11, 12/10, 24/8
+        - 75.44 / 32.244 / 62.66 dB
+        - 119.4 / 118.8 / 197.1 ps
 
 Limits still missed
 -------------------

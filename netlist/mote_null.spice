@@ -42,13 +42,15 @@ cw_win_ne win_n_early VSS 15f $ window to integrator
 cw_rst_b di_rst_b VSS 15f $ window to sense switch
 cw_shift_out shift_out VSS 10f $ level shifter to slew buffer
 cw_shift_outb shift_outb VSS 10f $ level shifter to slew buffer
-cw_b_fix b_fix VSS 100f $ 3.75 pF slice route
-cw_b_half b_half VSS 20f $ half cell route
-cw_b4 b4 VSS 200f $ 8 pF bit route
-cw_b3 b3 VSS 100f $ 4 pF bit route
-cw_b2 b2 VSS 60f $ 2 pF bit route
-cw_b1 b1 VSS 40f $ 1 pF bit route
-cw_b0 b0 VSS 30f $ 0.5 pF bit route
+* slew buffer to the bank's buses, about 100 um each between VSS shields; the bank's own
+* wiring is in its extracted layout
+cw_b_fix b_fix VSS 25f $ 3.75 pF slice route, 4 um wide
+cw_b_half b_half VSS 10f $ half cell route
+cw_b4 b4 VSS 40f $ 8 pF bit route, 8 um wide
+cw_b3 b3 VSS 25f $ 4 pF bit route, 4 um wide
+cw_b2 b2 VSS 15f $ 2 pF bit route
+cw_b1 b1 VSS 10f $ 1 pF bit route
+cw_b0 b0 VSS 10f $ 0.5 pF bit route
 cw_do_cmp do_cmp VSS 5f $ comparator to logic
 cw_i_dl i_dl VSS 20f $ bias to delay line
 cw_i_slew i_slew VSS 50f $ bias to slew buffer
