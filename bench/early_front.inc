@@ -15,6 +15,8 @@ vvss VSS 0 0
 ibias 0 ibias_src 10u
 rbias_out ibias_src 0 20meg
 rbias ibias_src IBIAS 1k
+vclk clk_src 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
+rclk clk_src CLK 50
 
 * pin network with V_SW and an ideal inverse V_CP, each through 50 Ohm
 vbus bus 0 5
@@ -52,7 +54,7 @@ rlong_p long_src di_long_p 1k
 rlong_n long_src di_long_n 1k
 
 * front end
-xbias IBIAS di_en vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
+xbias IBIAS di_en CLK vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
 xsense PIN di_rst_b vsense vsense_buf vcm_buf vcm nbias di_en VDD VDD5 VSS sense
 xint_p vsense_buf vcm_buf vcm vout_p win_p_long win_p_early di_int_rst di_en nbias pbias pcas ncas
 + VDD VDD5 VSS integrator

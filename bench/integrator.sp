@@ -27,6 +27,8 @@ VDD5N VDD5N 0 PWL(0 {vdd5*(1-ramp)} 1u {vdd5})
 IBIAS 0 IBIAS 10u
 RBIAS IBIAS 0 20Meg
 CBIAS IBIAS 0 1p
+VCLK clksrc 0 PULSE(0 {vdd} 3n 200p 200p 9.8n 20n)
+RCLK clksrc CLK 50
 
 * pin network, V_SW rises 4 ns after PWM at 2 V/ns, V_CP is its inverse
 VPU pullup 0 5
@@ -61,7 +63,7 @@ VWEN enmsrc 0 PWL(0 0 11.1n 0 11.3n {vdd} 16.65n {vdd} 16.85n 0 {thigh} 0 {thigh
 RWEN enmsrc win_early_n 50
 
 * blocks
-XBIAS IBIAS di_en vcm nbias pbias pcas ncas i_dl i_slew VDDB VDD5B 0 bias
+XBIAS IBIAS di_en CLK vcm nbias pbias pcas ncas i_dl i_slew VDDB VDD5B 0 bias
 XSENSE PIN di_rst_b vsense vsense_buf vcm_buf vcm nbias di_en VDDS VDD5S 0 sense
 XP vsense_buf vcm_buf vcm vout_p win_long_p win_early_p di_rst di_en nbias pbias pcas ncas VDDP VDD5P 0 integrator
 XN vsense_buf vcm_buf vcm vout_n win_long_n win_early_n di_rst di_en nbias pbias pcas ncas VDDN VDD5N 0 integrator

@@ -12,7 +12,9 @@ VEN di_en 0 {vdd}
 IBIAS 0 IBIAS 10u
 RBIAS IBIAS 0 20Meg
 CBIAS IBIAS 0 1p
-XBIAS IBIAS di_en vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 0 bias
+VCLK clksrc 0 PULSE(0 {vdd} 3n 200p 200p 9.8n 20n)
+RCLK clksrc CLK 50
+XBIAS IBIAS di_en CLK vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 0 bias
 
 * next stages of the bias outputs
 XLDL i_dl i_dl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,5 @@
 Window block behind the delay line
-* Netlists: each block's schematic from netlist/, which signoff substitutes; no layout is extracted yet.
+* Netlists: each block's schematic from netlist/, which signoff substitutes. i_dl comes from an ideal stand-in for the bias block, so the delays run about 4 % short; bench/delay_line.sp times the delay line on the real bias block.
 * Measures every window edge against the tap that should set it on both PWM edges, the window widths, the sense reset release and the supply current of the window block.
 
 .include ../netlist/delay_line.spice

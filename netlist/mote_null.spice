@@ -2,7 +2,7 @@
 + VDD VDD5 VSS
 
 * bias
-xbias IBIAS di_en vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
+xbias IBIAS di_en CLK vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
 
 * pin sense and integrators
 xsense PIN di_rst_b vsense vsense_buf vcm_buf vcm nbias di_en VDD VDD5 VSS sense

@@ -16,6 +16,8 @@ vvss VSS 0 0
 ibias 0 ibias_src 10u
 rbias_out ibias_src 0 20meg
 rbias ibias_src IBIAS 1k
+vclk clk_src 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
+rclk clk_src CLK 50
 
 * pin: V_SW through C_SUB, and V_CP, its inverse, through C_SUB less the error
 vsw sw_src 0 pulse(0 {vdd5} 204.1n {vdd5*0.5n} {vdd5*0.5n} {200n - vdd5*0.5n} 500n)
@@ -52,7 +54,7 @@ vstrobe strobe_src 0 pwl(0 0 1.8271u 0 1.8273u {vdd} 1.8671u {vdd} 1.8673u 0)
 rstrobe strobe_src di_strobe 1k
 
 * sense chain
-xbias IBIAS di_en vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
+xbias IBIAS di_en CLK vcm nbias pbias pcas ncas i_dl i_slew VDD VDD5 VSS bias
 xsense PIN di_rst_b vsense vsense_buf vcm_buf vcm nbias di_en VDD VDD5 VSS sense
 xint_p vsense_buf vcm_buf vcm vout_p win_p_long win_early di_int_rst di_en nbias pbias pcas ncas
 + VDD VDD5 VSS integrator
