@@ -1,6 +1,6 @@
 slew buffer midpoint, steps and edges over the slew code
-* Netlists: each block's schematic from netlist/, which signoff substitutes; no layout is extracted yet.
-* Measures the b_fix midpoint delay from level_shifter in for every slew code, with its steps, range, edges, rise and fall difference, level shifter delays and VDD5 power.
+* Netlists: each block as signoff supplies it, the schematic from netlist/ or, where the configuration gives a layout, its extraction.
+* Measures the b_fix midpoint delay from level_shifter in for every slew code, with its steps, range, edges, rise and fall difference, level shifter delays and VDD5 power, and the spread of every slice's midpoint about b_fix's with all bits on.
 
 .param vdd=1.8 vdd5=5.0
 .param scode=8 shalf=0 ccode=14 chalf=1
@@ -56,18 +56,29 @@ xsb ls_out ls_outb di_scode3 di_scode2 di_scode1 di_scode0 di_shalf di_ccode4 di
 + di_ccode1 di_ccode0 di_chalf di_cp_en i_slew b_fix b_half b4 b3 b2 b1 b0 VDD VDD5 0 slew_buffer
 xcb PIN b_fix b_half b4 b3 b2 b1 b0 0 cap_bank
 
+* routes of the top level, as in mote_null
+cw_shift_out ls_out 0 10f
+cw_shift_outb ls_outb 0 10f
+cw_b_fix b_fix 0 25f
+cw_b_half b_half 0 10f
+cw_b4 b4 0 40f
+cw_b3 b3 0 25f
+cw_b2 b2 0 15f
+cw_b1 b1 0 10f
+cw_b0 b0 0 10f
+
 * pin network
 vpull pull 0 5
 rpull pull PIN 2k
 cpin PIN 0 100p
 csub PIN 0 11p
 
-.save v(pwm_d) v(ls_out) v(b_fix) v(VDD) v(VDD5) i(vdd5)
+.save v(pwm_d) v(ls_out) v(b_fix) v(b_half) v(b4) v(b3) v(b2) v(b1) v(b0) v(VDD) v(VDD5) i(vdd5)
 .option klu
 
 .control
 set num_threads=1
-let nrun = 21
+let nrun = 24
 let rise = vector(nrun)*0 - 1
 let fall = vector(nrun)*0 - 1
 let edge_up = vector(nrun)*0 - 1
@@ -76,12 +87,14 @@ let ok = vector(nrun)*0
 let ls_r = -1
 let ls_f = -1
 let pwr = -1
+let spread = vector(6)*0 - 1
+let spread_ok = 1
 
 * runs 0 to 15 step the slew code, run 16 adds the half step at code 8,
 * runs 17 and 18 repeat code 8 with ccode 0 and 31, runs 19 and 20 are codes 0 and 15
-* with the half step
+* with the half step, runs 21 to 23 are codes 0, 8 and 15 with every slice on
 * Only run 8 covers a whole period, for the power; the others stop after both edges.
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   if $run < 16
     alterparam scode = $run
   end
@@ -102,6 +115,17 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
     alterparam shalf = 1
   end
   if $run = 20
+    alterparam scode = 15
+  end
+  if $run = 21
+    alterparam ccode = 31
+    alterparam shalf = 0
+    alterparam scode = 0
+  end
+  if $run = 22
+    alterparam scode = 8
+  end
+  if $run = 23
     alterparam scode = 15
   end
   let tstop = 245e-9
@@ -129,6 +153,31 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
           let ok[$run] = 1
         end
       end
+    end
+  end
+
+  * each slice's midpoint against b_fix's, both edges
+  * A failed measurement keeps its 1 s start value, which fails the figure.
+  if $run > 20
+    let slice = 0
+    foreach node b_half b4 b3 b2 b1 b0
+      let df = 1
+      let dr = 1
+      meas tran df trig v(b_fix) val=$&h5 fall=1 targ v($node) val=$&h5 fall=1
+      meas tran dr trig v(b_fix) val=$&h5 rise=1 targ v($node) val=$&h5 rise=1
+      if abs(df) gt 1e-6
+        let spread_ok = 0
+      end
+      if abs(dr) gt 1e-6
+        let spread_ok = 0
+      end
+      if abs(df) gt spread[slice]
+        let spread[slice] = abs(df)
+      end
+      if abs(dr) gt spread[slice]
+        let spread[slice] = abs(dr)
+      end
+      let slice = slice + 1
     end
   end
   let fall[$run] = tf
@@ -221,6 +270,28 @@ if all_ok = 1
     let x = e2*1e9
   end
   echo "edge_max_ns = $&x"
+end
+if ok[21] = 1
+  if ok[22] = 1
+    if ok[23] = 1
+      if spread_ok = 1
+        let x = spread[0]*1e12
+        echo "spread_half_ps = $&x"
+        let x = spread[1]*1e12
+        echo "spread_b4_ps = $&x"
+        let x = spread[2]*1e12
+        echo "spread_b3_ps = $&x"
+        let x = spread[3]*1e12
+        echo "spread_b2_ps = $&x"
+        let x = spread[4]*1e12
+        echo "spread_b1_ps = $&x"
+        let x = spread[5]*1e12
+        echo "spread_b0_ps = $&x"
+        let x = vecmax(spread)*1e12
+        echo "slice_spread_ps = $&x"
+      end
+    end
+  end
 end
 if ls_r > 0
   let x = ls_r*1e12

@@ -1,22 +1,24 @@
 # device sizes, as in netlist/slew_buffer.spice
 # W is the whole device, nf its fingers; in the slice tables both are per unit of the slice
 
-# slice, units, output, code input
+# slice, units, output, code input, and per unit the scale of its current, its x driver and the
+# pull-up and pull-down of its switch driver; a small slice carries more wiring per unit, so each
+# slice has scales of its own
 set slice_list {
-    fix  15 b_fix  di_cp_en
-    half  1 b_half di_chalf
-    bit4 32 b4     di_ccode4
-    bit3 16 b3     di_ccode3
-    bit2  8 b2     di_ccode2
-    bit1  4 b1     di_ccode1
-    bit0  2 b0     di_ccode0
+    fix   15 b_fix  di_cp_en  1.000 1.000 1.000 1.000
+    half   1 b_half di_chalf  1.129 2.500 1.850 2.091
+    bit4  32 b4     di_ccode4 0.981 1.000 1.000 1.000
+    bit3  16 b3     di_ccode3 1.003 1.000 1.050 1.050
+    bit2   8 b2     di_ccode2 1.039 1.150 0.800 0.640
+    bit1   4 b1     di_ccode1 1.032 1.250 0.920 0.690
+    bit0   2 b0     di_ccode0 1.104 1.750 1.790 1.808
 }
 
 # % is the slice, @ its output, & its code input
 # name model d g s b W L nf
 set unit_top {
-    0 pfet_g5v0d10v5 %p1 pbias VDD5 VDD5 21.84 0.5 13
-    1 pfet_g5v0d10v5 %p2 pcas %p1 VDD5 21.84 0.5 13
+    0 pfet_g5v0d10v5 %p1 pbias VDD5 VDD5 28.392 0.5 13
+    1 pfet_g5v0d10v5 %p2 pcas %p1 VDD5 28.392 0.5 13
     2 pfet_g5v0d10v5 @ sw% %p2 VDD5 8 0.5 1
 }
 set unit_bottom {
@@ -35,18 +37,23 @@ set slice_logic {
     11 pfet_g5v0d10v5 sw% %x VDD5 VDD5 5 0.5 1
     12 nfet_g5v0d10v5 @ en%_b VSS VSS 1 0.5 0
     13 nfet_g5v0d10v5 %x nbias %x VSS 1.17 0.7 1
-    14 pfet_g5v0d10v5 %x pbias %x VDD5 2.4024 0.5 1
+    14 pfet_g5v0d10v5 %x pbias %x VDD5 3.1231 0.5 1
+}
+
+set slice_scale [dict create]
+foreach {slice units output code current x_driver switch_up switch_down} $slice_list {
+    dict set slice_scale $slice [list $current $x_driver $switch_up $switch_down]
 }
 
 # charge cancelling capacitors of each slice, side in um: ncas to %x, pcas to %x
 set slice_caps {
-    fix  {2.842 7.596}
-    half {0.623 1.85}
-    bit4 {4.221 11.164}
-    bit3 {2.941 7.85}
-    bit2 {2.035 5.507}
-    bit1 {1.395 3.85}
-    bit0 {0.943 2.678}
+    fix  {2.732 8.682}
+    half {1.000 2.273}
+    bit4 {4.179 12.626}
+    bit3 {2.945 8.985}
+    bit2 {2.078 6.424}
+    bit1 {1.420 4.483}
+    bit0 {1.000 3.238}
 }
 
 # enables, & is the code input; the fixed slice has only cp_en
@@ -62,16 +69,16 @@ set enable_fixed {
 
 # reference devices, drawn in the centre slot of the unit array
 set reference_top {
-    MR1 pfet_g5v0d10v5 pr1 pbias VDD5 VDD5 1.68 0.5 1
-    MC1 pfet_g5v0d10v5 pc1 pbias VDD5 VDD5 1.68 0.5 1
-    MR2 pfet_g5v0d10v5 pbias pcas pr1 VDD5 1.68 0.5 1
-    MC2 pfet_g5v0d10v5 pc2 pcas pc1 VDD5 1.68 0.5 1
-    MC3 pfet_g5v0d10v5 nbias nbias pc2 VDD5 5.04 0.5 1
-    MQ1 pfet_g5v0d10v5 ncas pbias VDD5 VDD5 0.42 0.5 1
+    MR1 pfet_g5v0d10v5 pr1 pbias VDD5 VDD5 2.18 0.5 1
+    MC1 pfet_g5v0d10v5 pc1 pbias VDD5 VDD5 2.18 0.5 1
+    MR2 pfet_g5v0d10v5 pbias pcas pr1 VDD5 2.18 0.5 1
+    MC2 pfet_g5v0d10v5 pc2 pcas pc1 VDD5 2.18 0.5 1
+    MC3 pfet_g5v0d10v5 nbias nbias pc2 VDD5 6.55 0.5 1
+    MQ1 pfet_g5v0d10v5 ncas pbias VDD5 VDD5 0.55 0.5 1
 }
 set reference_bottom {
-    MN1 nfet_g5v0d10v5 nr1 nbias VSS VSS 0.84 0.5 1
-    MN2 nfet_g5v0d10v5 nbias ncas nr1 VSS 0.84 0.5 1
+    MN1 nfet_g5v0d10v5 nr1 nbias VSS VSS 0.81 0.5 1
+    MN2 nfet_g5v0d10v5 nbias ncas nr1 VSS 0.81 0.5 1
     MQ3 nfet_g5v0d10v5 pcas nbias VSS VSS 3.36 2 1
     MQ2 nfet_g5v0d10v5 ncas ncas VSS VSS 0.84 4 1
     MD0 nfet_g5v0d10v5 pbias gdac vset VSS 10 1 2
@@ -81,20 +88,21 @@ set reference_bottom {
 set shared_devices {
     MI0 nfet_g5v0d10v5 i_slew i_slew VSS VSS 16 4 2
     MI1 nfet_g5v0d10v5 pref i_slew VSS VSS 16 4 2
-    MI2 pfet_g5v0d10v5 pref pref VDD5 VDD5 8 4 2
-    MI3 pfet_g5v0d10v5 vref pref VDD5 VDD5 16 8 2
-    MA0 pfet_g5v0d10v5 tail pref VDD5 VDD5 4 4 1
+    MI2 pfet_g5v0d10v5 pref pref VDD5 VDD5 30 8 15
+    MI3 pfet_g5v0d10v5 vref pref VDD5 VDD5 28 8 14
+    MA0 pfet_g5v0d10v5 tail pref VDD5 VDD5 14 8 7
     MA1 pfet_g5v0d10v5 fold vset tail VDD5 8 2 2
     MA2 pfet_g5v0d10v5 stage1 vref tail VDD5 8 2 2
     MA3 nfet_g5v0d10v5 fold fold VSS VSS 2 4 1
     MA4 nfet_g5v0d10v5 stage1 fold VSS VSS 2 4 1
     MA5 nfet_g5v0d10v5 gdac stage1 VSS VSS 4 4 1
-    MA6 pfet_g5v0d10v5 gdac pref VDD5 VDD5 4 4 1
-    MQ4 pfet_g5v0d10v5 pcas pcas VDD5 VDD5 1.68 2.25 1
+    MA6 pfet_g5v0d10v5 gdac pref VDD5 VDD5 14 8 7
+    MQ4 pfet_g5v0d10v5 pcas pcas VDD5 VDD5 2.18 2.25 1
+    MQ9 nfet_g5v0d10v5 pcas i_slew VSS VSS 8 4 1
     MQ5 pfet_g5v0d10v5 start VSS VDD5 VDD5 0.42 20 1
     MQ7 nfet_g5v0d10v5 start nbias VSS VSS 2 1 1
     MQ6 nfet_g5v0d10v5 pcas start VSS VSS 0.42 4 1
-    MQ8 nfet_g5v0d10v5 VDD5 start ncas VSS 0.42 2 1
+    MQ8 nfet_g5v0d10v5 VDD5 start ncas VSS 0.42 4 1
     MSHALF nfet_01v8 nmin di_shalf nhalf VSS 96 0.15 24
     MSS0 nfet_01v8 nhalf di_scode0 ns0 VSS 48 0.15 12
     MSS1 nfet_01v8 ns0 di_scode1 ns1 VSS 24 0.15 6
@@ -112,7 +120,7 @@ set shared_devices {
     MP9 pfet_g5v0d10v5 pre1 na VDD5 VDD5 5 0.5 1
     MP10 nfet_g5v0d10v5 pre2 pre1 VSS VSS 6 0.5 1
     MP11 pfet_g5v0d10v5 pre2 pre1 VDD5 VDD5 15 0.5 2
-    MP12 nfet_g5v0d10v5 drive pre2 VSS VSS 18 0.5 2
+    MP12 nfet_g5v0d10v5 drive pre2 VSS VSS 15 0.5 2
     MP13 pfet_g5v0d10v5 drive pre2 VDD5 VDD5 45 0.5 4
     MK1 nfet_g5v0d10v5 VSS ncas VSS VSS 80 20 4
     MK3 nfet_g5v0d10v5 VSS nbias VSS VSS 80 20 4
@@ -164,7 +172,7 @@ set lane_space 0.35
 set riser_width 0.4
 set riser_space 0.5
 set channel_margin 0.6
-set middle_field 16.0
+set middle_field 20.0
 
 proc on_grid {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -295,12 +303,18 @@ proc cap_part {name top bottom side} {
 
 # one unit cell of a slice: its top and bottom halves
 proc unit_cell {slice output unit} {
-    global unit_top unit_bottom
+    global unit_top unit_bottom slice_scale
+    lassign [dict get $slice_scale $slice] current
     set halves {}
     foreach table [list $unit_top $unit_bottom] {
         set half {}
         foreach {index model d g s b w l nf} [subst_slice $table $slice $output {}] {
-            lappend half [mos_part M${slice}_$index.u$unit $model $d $g $s $b [format %.2f [expr {double($w) / $nf}]] $l $nf]
+            # fingers stay on a 0.01 um grid, so that their centres stay on the manufacturing grid
+            set finger [expr {double($w) / $nf}]
+            if {$index in {0 1 4 5}} {
+                set finger [expr {$finger * $current}]
+            }
+            lappend half [mos_part M${slice}_$index.u$unit $model $d $g $s $b [format %.2f $finger] $l $nf]
         }
         lappend halves $half
     }
@@ -309,11 +323,13 @@ proc unit_cell {slice output unit} {
 
 # the logic of a slice, sized by its units
 proc slice_parts {slice units output code} {
-    global slice_logic slice_caps enable_coded enable_fixed
+    global slice_logic slice_caps slice_scale enable_coded enable_fixed
+    lassign [dict get $slice_scale $slice] current x_driver switch_up switch_down
     set logic {}
     foreach {index model d g s b w l nf} [subst_slice $slice_logic $slice $output $code] {
         set fingers [expr {$nf == 0 ? 1 : $nf * $units}]
-        lappend logic {*}[mos_device M${slice}_$index $model $d $g $s $b [expr {$w * $units}] $l $fingers]
+        set scale [dict get [list 6 $x_driver 7 $x_driver 8 $x_driver 9 $x_driver 10 $switch_down 11 $switch_up 12 1.0 13 $current 14 $current] $index]
+        lappend logic {*}[mos_device M${slice}_$index $model $d $g $s $b [expr {$w * $units * $scale}] $l $fingers]
     }
     set enables [expr {$slice eq "fix" ? $enable_fixed : $enable_coded}]
     foreach {index model d g s b w l nf} [subst_slice $enables $slice $output $code] {
@@ -449,11 +465,14 @@ proc lane_width {net} {
 }
 
 # lanes of one half channel, packed from the left: each lane's width and each net's lane
-proc pack_lanes {spans} {
+proc pack_lanes {spans {ordered 0}} {
     global lane_width
     set lanes {}
     set placed [dict create]
-    foreach entry [lsort -real -index 1 $spans] {
+    if {!$ordered} {
+        set spans [lsort -real -index 1 $spans]
+    }
+    foreach entry $spans {
         lassign $entry net low high width
         set found -1
         if {$width == $lane_width} {
@@ -476,6 +495,23 @@ proc pack_lanes {spans} {
     return [list $lanes $placed]
 }
 
+# space after each lane of a channel half; an output lane keeps its neighbours further away, so
+# that a slice's load does not depend on whether the next slice is enabled
+proc lane_gaps {packed outputs} {
+    global lane_space
+    lassign $packed widths placed
+    set gaps [lrepeat [llength $widths] $lane_space]
+    dict for {net lane} $placed {
+        if {$net in $outputs} {
+            lset gaps $lane [expr {$lane_space + 1.5}]
+            if {$lane > 0} {
+                lset gaps [expr {$lane - 1}] [expr {$lane_space + 1.5}]
+            }
+        }
+    }
+    return $gaps
+}
+
 proc draw_slew_buffer {cell plan shared logic_width ports} {
     global parts slice_list unit_symbols reference_top reference_bottom shared_devices servo_resistor servo_cap
     global gap strap_width via1_side via2_side riser_width riser_space channel_margin lane_space middle_field
@@ -485,7 +521,7 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
     set symbols [dict create]
     set outputs_of [dict create]
     set counts [dict create]
-    foreach {slice units output code} $slice_list {
+    foreach {slice units output code current x_driver switch_up switch_down} $slice_list {
         dict set symbols [dict get $unit_symbols $slice] $slice
         dict set outputs_of $slice $output
     }
@@ -509,7 +545,7 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
     }
     set logic {}
     set outputs {}
-    foreach {slice units output code} $slice_list {
+    foreach {slice units output code current x_driver switch_up switch_down} $slice_list {
         if {![dict exists $counts $slice]} continue
         lappend logic {*}[slice_parts $slice $units $output $code]
         lappend outputs $slice $units $output
@@ -629,6 +665,22 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
     set right_edge [expr {$x + 1.0}]
     set last_shield [expr {$x - 0.5}]
 
+    # The switch lines share the gate channels of the unit array with the bias lines, and their
+    # edges coupled into the mirror gates. A VSS lane is drawn between the two groups there.
+    set quiet {pbias pcas nbias ncas gdac vset vref pref}
+    set shielded {}
+    for {set channel 0} {$channel < $array_rows} {incr channel} {
+        set switching [dict keys $slots $channel,lower,sw*]
+        set biased 0
+        foreach net $quiet {
+            if {[dict exists $slots $channel,lower,$net]} {set biased 1}
+        }
+        if {$switching ne {} && $biased} {
+            dict lappend slots $channel,lower,VSS 0.0 $array_width
+            lappend shielded $channel
+        }
+    }
+
     # lanes
     set channels [expr {[llength $rows] + 1}]
     set lanes [dict create]
@@ -648,6 +700,24 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
                 if {$net in $outputs_only || $net eq "VSS"} {set high 1e6}
                 lappend spans [list $net $low $high [lane_width $net]]
             }
+            if {$half eq "lower" && $channel in $shielded} {
+                set spans [lsort -real -index 1 $spans]
+                set first {}
+                set shield {}
+                set last {}
+                foreach entry $spans {
+                    set net [lindex $entry 0]
+                    if {$net in $quiet} {
+                        lappend first $entry
+                    } elseif {$net eq "VSS"} {
+                        lappend shield $entry
+                    } else {
+                        lappend last $entry
+                    }
+                }
+                dict set lanes $channel,$half [pack_lanes [concat $first $shield $last] 1]
+                continue
+            }
             dict set lanes $channel,$half [pack_lanes $spans]
         }
     }
@@ -660,8 +730,9 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
     for {set channel 0} {$channel < $channels} {incr channel} {
         set height [expr {2 * $channel_margin + 0.4}]
         foreach half {upper lower} {
-            foreach lane [lindex [dict get $lanes $channel,$half] 0] {
-                set height [expr {$height + [lindex $lane 0] + $lane_space}]
+            set packed [dict get $lanes $channel,$half]
+            foreach lane [lindex $packed 0] gap [lane_gaps $packed $outputs_only] {
+                set height [expr {$height + [lindex $lane 0] + $gap}]
             }
         }
         set bottom [expr {$y - $height}]
@@ -669,9 +740,9 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
             lassign [dict get $lanes $channel,$half] widths placed
             set centres {}
             set edge $start
-            foreach lane $widths {
+            foreach lane $widths gap [lane_gaps [dict get $lanes $channel,$half] $outputs_only] {
                 lappend centres [expr {$edge + $sign * [lindex $lane 0] / 2.0}]
-                set edge [expr {$edge + $sign * ([lindex $lane 0] + $lane_space)}]
+                set edge [expr {$edge + $sign * ([lindex $lane 0] + $gap)}]
             }
             dict for {net lane} $placed {
                 dict set lane_of $channel,$half,$net [list [lindex $centres $lane] [lindex $widths $lane 0]]
@@ -732,26 +803,39 @@ proc draw_slew_buffer {cell plan shared logic_width ports} {
     }
     set pitch [expr {$riser_width + $riser_space}]
     set capacity [expr {int(($middle_field - 2.0 - $riser_width) / $pitch) + 1}]
-    set column_floor {}
-    foreach entry [lsort -real -index 2 -decreasing $middle_spans] {
-        lassign $entry net low high
-        set found -1
-        for {set column 0} {$column < [llength $column_floor]} {incr column} {
-            if {[lindex $column_floor $column] > $high + 1.0} {
-                set found $column
-                break
+    # bias and servo risers take the first columns between two VSS shields, the others the rest
+    set column_floor {-1e9}
+    set shield_columns {0}
+    foreach group {quiet other} {
+        foreach entry [lsort -real -index 2 -decreasing $middle_spans] {
+            lassign $entry net low high
+            if {($net in $quiet) != ($group eq "quiet")} continue
+            set found -1
+            for {set column 0} {$column < [llength $column_floor]} {incr column} {
+                if {[lindex $column_floor $column] > $high + 1.0} {
+                    set found $column
+                    break
+                }
             }
+            if {$found < 0 && [llength $column_floor] < $capacity} {
+                lappend column_floor $low
+                set found [expr {[llength $column_floor] - 1}]
+            } elseif {$found >= 0} {
+                lset column_floor $found $low
+            } else {
+                lappend left_spans $entry
+                continue
+            }
+            dict set riser_x $net [list [expr {$middle + $found * $pitch}] $riser_width]
         }
-        if {$found < 0 && [llength $column_floor] < $capacity} {
-            lappend column_floor $low
-            set found [expr {[llength $column_floor] - 1}]
-        } elseif {$found >= 0} {
-            lset column_floor $found $low
-        } else {
-            lappend left_spans $entry
-            continue
+        if {$group eq "quiet"} {
+            set column_floor [lmap floor $column_floor {expr {-1e9}}]
+            lappend column_floor -1e9
+            lappend shield_columns [expr {[llength $column_floor] - 1}]
         }
-        dict set riser_x $net [list [expr {$middle + $found * $pitch}] $riser_width]
+    }
+    foreach column $shield_columns {
+        dict lappend inner VSS [list [expr {$middle + $column * $pitch}] $riser_width -1e6 1e6]
     }
     set column_floor {}
     foreach entry [lsort -real -index 2 -decreasing $left_spans] {
@@ -918,6 +1002,9 @@ proc spice_value {text} {
 
 # Magic extracts each finger as a device of its own, which multiplies the simulated devices
 # about twentyfold, so parallel fingers are merged here and this netlist is the one simulated.
+# Magic's own merge writes one finger's junctions times the count, but it gives a node's whole
+# diffusion to one finger and none to the rest, which made the dummies' shared source and drain
+# some fifteen times too large. The fingers are therefore written unmerged and summed here.
 proc write_merged_extraction {cell folder} {
     set here [pwd]
     file mkdir $folder
@@ -933,22 +1020,50 @@ proc write_merged_extraction {cell folder} {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice merge aggressive
+    ext2spice merge none
     ext2spice -o $cell.pex.spice
-    # a merged device is written as the schematic writes it, with the width and junctions of all
-    # its fingers and their count as nf, so that both simulate alike at every corner
     set file [open $cell.pex.spice]
     set text [string map [list ${cell}_flat $cell] [read $file]]
     close $file
+
+    # a merged device has the same gate, bulk, length and pair of diffusion nets, in either order
     set lines {}
+    set order {}
+    set merged [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^(X.* )ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+) M=(\d+)$} $line -> head ad pd as ps w l count]} {
-            set line [format "%sad=%g pd=%g as=%g ps=%g w=%g l=%s nf=%d" $head [expr {[spice_value $ad] * $count}] \
-                [expr {[spice_value $pd] * $count}] [expr {[spice_value $as] * $count}] [expr {[spice_value $ps] * $count}] \
-                [expr {[spice_value $w] * $count}] $l $count]
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (\S+fet\S*) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+)$} \
+                $line -> drain gate source bulk model ad pd as ps w l]} {
+            lappend lines $line
+            continue
         }
-        lappend lines $line
+        set swapped [expr {[string compare $drain $source] > 0}]
+        if {$swapped} {
+            lassign [list $source $drain $as $ps $ad $pd] drain source ad pd as ps
+        }
+        set key [list $drain $gate $source $bulk $model $l]
+        if {![dict exists $merged $key]} {
+            lappend order $key
+            dict set merged $key {0 0 0 0 0 0}
+        }
+        lassign [dict get $merged $key] sum_ad sum_pd sum_as sum_ps sum_w count
+        dict set merged $key [list [expr {$sum_ad + [spice_value $ad]}] [expr {$sum_pd + [spice_value $pd]}] \
+            [expr {$sum_as + [spice_value $as]}] [expr {$sum_ps + [spice_value $ps]}] \
+            [expr {$sum_w + [spice_value $w]}] [incr count]]
     }
+    set devices {}
+    set serial 0
+    foreach key $order {
+        lassign $key drain gate source bulk model l
+        lassign [dict get $merged $key] sum_ad sum_pd sum_as sum_ps sum_w count
+        lappend devices [format "X%d %s %s %s %s %s ad=%g pd=%g as=%g ps=%g w=%g l=%s nf=%d" [incr serial] \
+            $drain $gate $source $bulk $model $sum_ad $sum_pd $sum_as $sum_ps $sum_w $l $count]
+    }
+    # devices go right after the subcircuit line and its continuations
+    set at [lsearch -regexp $lines {^\.subckt}]
+    while {[string match +* [lindex $lines [expr {$at + 1}]]]} {
+        incr at
+    }
+    set lines [linsert $lines [expr {$at + 1}] {*}$devices]
     set file [open $cell.pex.spice w]
     puts -nonewline $file [join $lines \n]
     close $file

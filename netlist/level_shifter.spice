@@ -15,10 +15,10 @@ XM8 na nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 
 * output inverters
 * Both thresholds sit low so that the slow rising edges of na and nb are caught early and the
 * two output delays come out equal.
-XM9 out nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ rise and fall delays within 40 ps
-XM10 out nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5 nf=1 ad=0.363 as=0.363 pd=3.08 ps=3.08  $ rise and fall delays within 40 ps
-XM11 outb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3.5 L=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ rise and fall delays within 40 ps
-XM12 outb na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ rise and fall delays within 40 ps
+XM9 out nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ rise and fall delays within 40 ps
+XM10 out nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ rise and fall delays within 40 ps
+XM11 outb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ rise and fall delays within 40 ps
+XM12 outb na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ rise and fall delays within 40 ps
 
 * wire loads
 Cw_na na VSS 2f $ wire load
