@@ -60,7 +60,7 @@ demo: cosim layout
 
 # sweeps outside CI, recorded in the README
 crossed: cosim layout
-	signoff sim sweeps/crossed.toml bias ota_ac integrator comparator window delay_line slew_buffer early -j $(shell nproc) --out build/crossed | tee build/crossed.log
+	signoff sim sweeps/crossed.toml bias ota_ac integrator comparator window delay_line slew_buffer slew_servo early -j $(shell nproc) --out build/crossed | tee build/crossed.log
 
 loop-mismatch: cosim layout
 	signoff sim sweeps/loop_mismatch.toml loop -j $(shell nproc) --out build/loop_mismatch | tee build/loop_mismatch.log

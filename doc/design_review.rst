@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second review of the
-plan added one case (C1). Each finding is listed with the case that fails,
-its severity, the fix built into the first circuit, and the test or run that
-covers it. Figures are from the schematic unless a row says otherwise.
+plan added one case (C1). The first circuit was then reviewed with its
+waveforms and figures (R8 to R12), and the revised plan once more (R13 to
+R17). Each finding is listed with the case that fails, its severity, the
+fix, and the test or run that covers it. A status names the run that gives
+its figures and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1

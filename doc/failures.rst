@@ -61,6 +61,15 @@ Slew search blind to C_SUB
    1.15 pF of compensation, the early switch driver fast, and the follower
    sinks 60 uA to carry the R_early current.
 
+Early weight not flat
+   A test pulse 9.5 ns into an early window counted 33 % more than one
+   1 ns in (integrator testbench, tt). Charge that had reached the
+   resistor node leaked back through R_early into the follower for the
+   rest of the window, with a time constant of 26 ns (R_early times XCX
+   in series with XCS). XCH, 12 pF from that node to VSS, raises it to
+   218 ns, which brings the figure to -2 %, and R_long was halved so that
+   one long period moves the integrators as far as two did.
+
 Slew buffer and delay line
 --------------------------
 
@@ -77,6 +86,94 @@ V_CP early at typical
    delay line's two ramp capacitors (XMD1N, XMD2N) were widened from 0.8 to
    1.23 um at about 1.1 ns per um.
 
+Delay line slow at ss_cold
+   pwm_d was 2.69 ns at tt, 3.99 ns at ss_cold and 2.27 ns at ff_hot, and
+   the early-window centre 5.73, 7.22 and 5.40 ns, which left the slew
+   code at 15 and the skew at 1220 ps at ss_cold. Of the 1.30 ns at
+   ss_cold, the inverters' response on the slow ramps gave 0.75 ns
+   (regular devices with Vtn + Vtp close to VDD at 1.62 V and -40 C), the
+   MIM corner 0.40 ns, the buffers 0.11 ns and the starving devices'
+   headroom 0.09 ns, while the nMOS gate loads took back 0.09 ns; i_dl
+   from VDD over res_high_po added 0.15 to 0.2 ns more in the loop. i_dl
+   and i_slew now come from MIM units switched at CLK, the ramps are MIM
+   units of the same size, the threshold inverters are low-Vt, and a small
+   current referred to IBIAS makes up their lag when VDD - Vtn - Vtp is
+   small. pwm_d is 2.66 to 2.73 ns over the corners and the four crossings.
+
+pwm_d late for the drawn V_CP path
+   On the drawn and extracted slew buffer, code 8's midpoint comes 4.0 ns
+   after pwm_d at tt (3.9 to 4.3 ns over the corners and swapped
+   pairings), so with pwm_d at 2.7 ns V_CP sat about 1 ns after V_SW's
+   midpoint (5.4 to 6.2 ns after PWM) and the landing codes moved to the
+   end of the range. The pwm_d ramps now
+   take four times i_dl in place of 2.7 times (switches 3 and 1.26 um), and
+   pwm_d is 1.73 ns at tt, 1.84 ns at ss_cold and 1.74 ns at ff_hot, 1.73
+   to 1.79 ns at the four crossings of temperature and supply
+   (``signoff sim ... delay_line``, schematic). The early windows are
+   timed from pwm_b and did not move.
+
+Slow start of the switched-capacitor reference
+   i_dl reached 95 % only 3.4 us after the supply ramp began. The OTA
+   slewed into 4 pF and the mirror gates and their filter (about 8 pF)
+   were charged only by the 5 uA that the switched capacitor draws. A
+   0.46 pF dominant pole with a strong-inversion pair, L = 2 mirrors and
+   120 kOhm into the output gate without a filter capacitor bring it to
+   1.27 us at tt.
+
+pMOS switch saturating at ss_cold
+   The 30 uA pwm_d ramps rose at half speed at ss_cold, because the
+   0.84 um switch took most of the headroom and its source current
+   fell. A 2 um switch fixed it.
+
+Lag compensation scaled with VDD
+   With the compensation limit taken from i_dl, ss_cold at 1.98 V was
+   over-compensated and ff_hot at 1.62 V under-compensated (early-window
+   centre 290 ps late). The limit is now taken from IBIAS, which gives
+   -106 and +242 ps there.
+
+Slew rise and fall apart at ss_cold
+   Rising and falling midpoints were 89 ps apart at ss_cold. The pMOS
+   mirror was trimmed 4 % weaker to offset the larger charge of its
+   internal node, which is junction capacitance and does not follow the
+   MIM corner, so the trim held at tt alone. Both mirrors are now 13 times
+   per unit and the nMOS stack and switch were widened so that both nodes
+   carry similar charge (48 ps at ss_cold, 56 ps with VDD5 at 5.5 V).
+
+Slew range scaled with VDD5
+   The range was 1.73 ns at ff_hot with VDD5 at 4.5 V, because the ramp
+   current was fixed by IBIAS while the swing scaled with VDD5. With
+   i_slew at VDD5/25 on a switched MIM unit, the ramps no longer depend
+   on VDD5 or the MIM corner, and the range is 2.16 to 2.35 ns at the
+   corners and both swapped pairings.
+
+Slew servo margin
+   The servo had 56 deg at ff_hot, because its zero resistor (about
+   15 kOhm) was below 1/gm of MA5 (about 30 kOhm) and left the zero in the
+   right half plane. RZ is three times longer (77 deg at ff_hot).
+
+Slew servo margin with the drawn wire loads
+   With the wire loads of the drawn slew buffer the margin fell to 44.6 deg
+   at ff_hot (schematic with wire loads) and 51.4 deg (extracted), because
+   the gdac node carries the route to every slice's mirror and its pole
+   moved down to near the crossover. On the schematic with wire loads at
+   ff_hot, ``signoff sim ... slew_servo``: a 0.90 pF Miller capacitor gave
+   63.8 deg but halved the crossover to 2.3 MHz; RZ of 150 squares alone
+   gave 59.3 deg; a 0.66 pF capacitor with RZ of 130 squares (about
+   60 kOhm) gives 67.6 deg at 3.2 MHz, 84 deg at tt and 97 deg at ss_cold,
+   and is kept.
+
+Slew bias settled in 3.7 us
+   ncas was charged by a quarter of the DAC current into about 7 pF, so
+   nbias overshot and MQ3 pulled pcas back after start-up had released
+   it. MQ8 lifts ncas while the start-up node is high, and MQ6 is 4 um
+   long (1.76 to 1.94 us).
+
+Level shifter delay moved with VDD5
+   Rise minus fall grew by about 45 ps/V, because the rise is set by XM5
+   against XM7, which strengthens with VDD5. Doubling XM5 and XM6 and
+   resizing XM10 centred it, but the swapped pairings still sit at about
+   40 ps.
+
 Calibration logic
 -----------------
 
@@ -87,6 +184,41 @@ Strobe before the charge had moved
    integrator had moved almost none of its last window's charge. The strobe
    now waits for the next rising PWM edge, which gives P about 450 ns and N
    about 250 ns without adding a period to the sequence.
+
+Layout
+------
+
+Overlaid devices
+   Hundreds of DRC errors showed two devices drawn in one cell. Magic names
+   a generated cell by a hash of its parameters, two different devices
+   hashed alike, and the second was drawn into the first's cell. Each
+   generated cell is renamed as soon as it is placed.
+
+One extracted device per finger
+   Magic extracted the b0 slice's 34 devices as 152, and the whole slew
+   buffer as 5,114 against 294, which would have slowed the loop several
+   times. The layout script extracts the flattened cell again with
+   ``ext2spice merge aggressive``, which gives 298 devices, and signoff
+   takes that netlist through ``extracted``.
+
+Shorted and open nets in the slew buffer
+   LVS found vref shorted to rr2 and pc2 to pbias where a lane was
+   stretched into a slot of another net, W = 14 where 15 was drawn because
+   Tcl divided integers, and an open MIM plate where a metal3 tab ended
+   flush with the plate and rounding left 5 nm. Each was mended in the
+   script.
+
+MIM dummies below the minimum width
+   Two charge dummies of the slew buffer (the half slice's and bit 0's)
+   were 0.62 and 0.94 um wide, below the 1 um minimum of cap_mim_m3_1, so
+   the layout could not draw them and LVS refused it.
+
+Extracted bank 5 % above the schematic
+   The extracted bank unit is 0.262 pF against 0.250 pF. Magic adds the
+   met4 over met3 overlap under each MIM (about 12 fF per unit) to the
+   device, although the capm plate lies between them. The ratio of the
+   bits is not affected (15.998), and the calibration takes the larger
+   unit.
 
 Benches and tools
 -----------------

@@ -129,8 +129,8 @@ set shared_devices {
 }
 
 # servo resistor (name, ends, W, L) and capacitor (name, plates, side)
-set servo_resistor {XRZ stage1 zero 0.69 90}
-set servo_cap {XCC gdac zero 15}
+set servo_resistor {XRZ stage1 zero 0.69 130}
+set servo_cap {XCC gdac zero 18}
 
 # resistor strings, a unit between each pair of nodes: the reference string from vref, the dac
 # string from vset

@@ -68,10 +68,10 @@ XM4G stage4 mid4 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.121
 XM4H stage4 mid4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on mid
 
 * pwm_d chain, stage 1
-XMD1A dup1 pbias VDD VDD sky130_fd_pr__pfet_01v8 W=13.38 L=1 nf=15 ad=3.88 as=3.88 pd=35.46 ps=35.46  $ 2.7x i_dl, sets the pwm_d delay
-XMD1B dramp1 PWM dup1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, full current at ss_cold
-XMD1C dramp1 PWM ddn1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch, full current at ss_cold
-XMD1D ddn1 i_dl VSS VSS sky130_fd_pr__nfet_01v8 W=6.69 L=1 nf=15 ad=1.94 as=1.94 pd=22.08 ps=22.08  $ 2.7x i_dl, sets the pwm_d delay
+XMD1A dup1 pbias VDD VDD sky130_fd_pr__pfet_01v8 W=19.62 L=1 nf=22 ad=5.69 as=5.69 pd=52.02 ps=52.02  $ 4x i_dl, sets the pwm_d delay
+XMD1B dramp1 PWM dup1 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switch, full current at ss_cold
+XMD1C dramp1 PWM ddn1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ switch, full current at ss_cold
+XMD1D ddn1 i_dl VSS VSS sky130_fd_pr__nfet_01v8 W=9.81 L=1 nf=22 ad=2.84 as=2.84 pd=32.39 ps=32.39  $ 4x i_dl, sets the pwm_d delay
 XCD1 dramp1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4  $ ramp unit, equal to the C_S unit
 XMD1E dmid1 dramp1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ low threshold, fast on a slow ramp
 XMD1F dmid1 dramp1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ low threshold, fast on a slow ramp
@@ -79,10 +79,10 @@ XMD1G dstage1 dmid1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.
 XMD1H dstage1 dmid1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ light load on mid
 
 * pwm_d chain, stage 2
-XMD2A dup2 pbias VDD VDD sky130_fd_pr__pfet_01v8 W=13.38 L=1 nf=15 ad=3.88 as=3.88 pd=35.46 ps=35.46  $ 2.7x i_dl, sets the pwm_d delay
-XMD2B dramp2 dstage1 dup2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, full current at ss_cold
-XMD2C dramp2 dstage1 ddn2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch, full current at ss_cold
-XMD2D ddn2 i_dl VSS VSS sky130_fd_pr__nfet_01v8 W=6.69 L=1 nf=15 ad=1.94 as=1.94 pd=22.08 ps=22.08  $ 2.7x i_dl, sets the pwm_d delay
+XMD2A dup2 pbias VDD VDD sky130_fd_pr__pfet_01v8 W=19.62 L=1 nf=22 ad=5.69 as=5.69 pd=52.02 ps=52.02  $ 4x i_dl, sets the pwm_d delay
+XMD2B dramp2 dstage1 dup2 VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ switch, full current at ss_cold
+XMD2C dramp2 dstage1 ddn2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ switch, full current at ss_cold
+XMD2D ddn2 i_dl VSS VSS sky130_fd_pr__nfet_01v8 W=9.81 L=1 nf=22 ad=2.84 as=2.84 pd=32.39 ps=32.39  $ 4x i_dl, sets the pwm_d delay
 XCD2 dramp2 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4  $ ramp unit, equal to the C_S unit
 XMD2E dmid2 dramp2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ low threshold, fast on a slow ramp
 XMD2F dmid2 dramp2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ low threshold, fast on a slow ramp

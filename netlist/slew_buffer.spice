@@ -130,8 +130,8 @@ XMA3 fold fold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58
 XMA4 stage1 fold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ equal to MA3
 XMA5 gdac stage1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice MA3 for no systematic offset
 XMA6 gdac pref VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=14 L=8 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32  $ 7 of the fingers of MI2
-XRZ stage1 zero VSS sky130_fd_pr__res_high_po W=0.69 L=90  $ three times 1/gm of MA5, puts the zero in the left half plane
-XCC gdac zero sky130_fd_pr__cap_mim_m3_1 W=15 L=15  $ 0.46 pF miller
+XRZ stage1 zero VSS sky130_fd_pr__res_high_po W=0.69 L=130  $ about 60 kOhm, twice 1/gm of MA5: a left half plane zero below the output pole
+XCC gdac zero sky130_fd_pr__cap_mim_m3_1 W=18 L=18  $ 0.66 pF miller, 60 deg at ff_hot
 
 * dac leg
 XMD0 pbias gdac vset VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ gate below 1.9 V at the largest current
