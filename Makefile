@@ -3,7 +3,7 @@ CONFIG := signoff/mote_null.toml
 COSIM := build/cosim/cosim_top.so
 RTL := rtl/cosim_top.sv rtl/cal_fsm.sv
 
-.PHONY: all cosim layout check test signoff demo crossed loop-mismatch clean
+.PHONY: all cosim layout pictures check test signoff demo crossed loop-mismatch clean
 
 all: cosim
 
@@ -36,6 +36,13 @@ build/layout/slew_buffer.schematic.spice: netlist/slew_buffer.spice
 	mkdir -p build/layout
 	grep -v '^C' $< > $@
 
+# the layout plots in doc/, written by layout/picture.py
+pictures: layout
+	for cell in cap_bank slew_buffer; do \
+		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds \
+			-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/$$cell.png || exit 1; \
+	done
+
 check:
 	tclsh tests/all.tcl
 
@@ -55,7 +62,7 @@ test: cosim check signoff
 demo: cosim layout
 	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
 	mkdir -p build/demo
-	signoff sim $(CONFIG) loop --corner tt --at csub_pf=10.25 --at ripple_mvpp=0 --at vdd5=5.0 --out build/demo/signoff | tee build/demo/loop.log
+	signoff sim $(CONFIG) loop --corner tt --at csub_pf=10.25 --at ripple_mvpp=0 --at vdd=1.8 --at vdd5=5.0 --out build/demo/signoff | tee build/demo/loop.log
 	tclsh tools/demo_plot.tcl build/demo/signoff doc/pin_tt.png
 
 # sweeps outside CI, recorded in the README

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry gives the symptom, its cause and the fix. Figures are from the
-schematic.
+schematic unless an entry names the extracted core (cap_bank and
+slew_buffer from their drawn layout).
 
 Integrator and sense
 --------------------
@@ -278,28 +279,100 @@ Run time of the loop
         - 75.44 / 32.244 / 62.66 dB
         - 119.4 / 118.8 / 197.1 ps
 
+Run time of the early trial
+   One early trial (2.33 us, tolerances tightened for the few fC that the
+   integrators hold) takes about 50,000 time points, 118 s of one core on
+   an idle machine and about 240 s with eight simulations beside it, so
+   the early_offset testbench over 30 samples took about 2 hours of CPU
+   with two trials per sample. On sample 1 at tt: reltol 1e-3 cut the
+   points to 17,000 but the time only to 75 s, and moved the
+   skew-equivalent offset from -6.10 to -1.46 ps (sample 2: 19.37 to
+   18.44 ps), so it is not kept; CLK edges of 1 ns in place of 200 ps left
+   the points at 50,500; Gear integration took 67,000 points. The
+   testbench now runs one trial at zero skew per sample and refers its
+   P - N to skew by the nominal early gain (0.25 mV/ps, the mean of six
+   samples' slopes, 0.238 to 0.260 mV/ps), which reads -6.35 and 19.58 ps
+   on samples 1 and 2 against -6.10 and 19.37 ps from two trials.
+
+Run time of the loop on the extracted slew buffer
+   With the drawn slew buffer's extraction in place of its schematic, a
+   loop point at tt with 10.25 pF took 32.7 minutes against 26.9
+   minutes for the schematic, side by side with up to eleven other
+   simulations on 8 cores. The extraction has 2,172 capacitors (774 under
+   0.1 fF); dropping those under 0.5 fF (770 left, 2.3 % of the
+   capacitance) moved code 8's midpoint by 49 ps and did not change the
+   slew_buffer testbench's run time, so all are kept.
+
 Limits still missed
 -------------------
 
-These rows miss in the first full signoff run (schematic) and stand in
-signoff/pending. No attempt at them is recorded yet; they belong to the
-corner work that follows the first circuit.
+These rows miss in the signoff run of 2026-12-20 on a clean clone
+(extracted core) and stand in signoff/pending with their figures. Attempts
+at each are listed; none has three yet, so each stays open until the rest
+of the specification is built.
 
-skew at ss_cold
-   1220 ps with 6 pF and 870 ps with 16 pF (1020 ps with VDD5 at 5.5 V).
-   The delay line, level shifter and slew buffer together are about 1 ns
-   slower at ss_cold than at tt, the slew code saturates at 15 and V_CP's
-   midpoint stays after V_SW's.
+slew_edge_slowest and slew_edge_ff_low_vdd5
+   Code 0's edge (10 to 90 %) is 6.50 ns at tt, 6.25 ns at ss_cold,
+   6.59 ns at ff_hot and 6.86 ns at ff_hot with VDD5 at 4.5 V, against
+   6 ns (extracted slew buffer). A midpoint moves by half a ramp, so the
+   range of 2.1 ns or more needs code 0's ramp at least 4.2 ns longer than
+   code 15's, and the current-starved ramp rounds off near the rails,
+   which lengthens the 10 to 90 % time further. It was 5.5 to 5.8 ns on
+   the first circuit's schematic, before the ramp current followed VDD5
+   and the drawn wire loads came in.
+   No attempt at this row is recorded yet. What is open: a range closer
+   to 2.1 ns now that pwm_d no longer spreads (2.19 to 2.49 ns over the
+   corners and pairings), a faster code 15 (1.67 to 1.97 ns against the
+   1.5 ns floor), and a ramp that stays linear nearer the rails.
 
-early_false_skew_step at ss_cold
-   152 ps against 30 ps. The same slow delay line puts the early windows
-   late against V_SW, so the remaining C_CAN step no longer cancels
-   between them.
+slew_steps_ff_low_vdd5
+   170.4 ps against 170 ps at ff_hot with VDD5 at 4.5 V (extracted), where
+   the range is 2.49 ns, 0.3 ns more than at ss_cold. No attempt is
+   recorded yet; the same trim of the range would bring it in.
 
-slew_range and slew_range_ff_low_vdd5
-   2.07 ns at ff_hot and 2.09 ns at ss_cold against 2.1 ns, and 1.73 ns at
-   ff_hot with VDD5 at 4.5 V, where the IBIAS-referred ramp current makes
-   the midpoints scale with VDD5.
+slew_rise_fall_ss_high_vdd5 and slew_rise_fall_ff_low_vdd5
+   Rising and falling midpoints are 62.6 ps apart at ss_cold with VDD5 at
+   5.5 V and 91.6 ps at ff_hot with 4.5 V, against 60 ps; 15 to 51 ps at
+   the three corners (extracted). Two attempts are recorded above (Slew
+   rise and fall apart at ss_cold): a 4 % trim of the pMOS mirror, which
+   held at tt alone, and both mirrors at 13 units with the nMOS stack
+   widened (48 and 56 ps on the schematic). The level shifter's own
+   mismatch moves with VDD5 (Level shifter delay moved with VDD5).
 
-slew_rise_fall at ss_cold
-   89 ps against 60 ps between the rising and falling midpoints.
+slew_power_ss_high_vdd5
+   2.37 mW at ss_cold with VDD5 at 5.5 V against 2 mW (extracted), most of
+   it C_CAN and the slices' load switched at 2 MHz, which goes as VDD5
+   squared. No attempt is recorded yet.
+
+loop at ff_hot with 16 pF
+   This loop point ran past its 60-minute time-out in the signoff run, and
+   run alone it took more than 60 minutes of one core, against about 25
+   for the other points; the same corner with 16 pF finished in 31 to 32
+   minutes with VDD5 at 4.5 V, with both supplies low and with ripple on
+   VDD. Its cause is not found yet, so reduction, skew and cal_time have
+   no figure there. The bench's time-out is 120 minutes meanwhile. No
+   attempt is recorded yet.
+
+Crossed corners
+   The cases of `make crossed` that miss a row's limit stand in
+   signoff/pending under crossed_* and in the README. Beside the slew
+   buffer's edges, they are the temperature crossings of the slew
+   buffer's rise and fall (106 to 119 ps), the slew bias's start at ss
+   125 C (2.60 us), the bias power at ff 125 C with the passives high
+   (210 uW), and the front end at ss -40 C with the passives low, where
+   vcm, referred to a resistor, falls to 0.68 V. No attempt at them is
+   recorded yet.
+
+CI time
+   The budget is 15 minutes of one core for a loop point and 45 minutes
+   of CI on 8 cores. ``.ci/run`` on a clean clone took 135 minutes here
+   (2026-12-20), with three or four other loop simulations sharing the
+   machine for most of the run, and the project's CI of the previous
+   submission 79 minutes. The fifteen loop points took 31 to 43 minutes
+   each under that load, the offset bisection 168 minutes of runs and the
+   early_offset samples 125. Attempts so far: xtrtol 7 and 2 (not kept),
+   a shorter run and calibration (kept), reltol 1e-3, 1 ns CLK edges and
+   Gear integration on the early trial (not kept), one early trial per
+   mismatch sample (kept). Open: fewer bisection steps for the offset row,
+   and a loop point within 15 minutes.
+

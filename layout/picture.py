@@ -1,3 +1,6 @@
+# Writes a PNG of one drawn cell, metals and MIM only:
+#   klayout -b -r layout/picture.py -rd gds=CELL.gds -rd lyp=KIT.lyp -rd png=OUT.png
+# `make pictures` writes doc/cap_bank.png and doc/slew_buffer.png with it.
 import pya
 
 view = pya.LayoutView()

@@ -22,94 +22,219 @@ Reduction in Conducted EMI of LIN Drivers in System Basis Chips", chapter 4.
 
 ## Results
 
-Every figure below is from the schematic: each analog block as transistors
-with junction areas and estimated wire loads, the calibration logic
-co-simulated from its SystemVerilog, no layout. They come from
-`signoff run signoff/mote_null.toml` on 2026-12-20 (the run that CI
-repeats), read from its run folders; a loop figure is one run of
-`bench/loop.sp`, a block figure one run of its bench. Rows still open are in
+The figures below come from `signoff run signoff/mote_null.toml` on a clean
+clone of the project (2026-12-20, the run that CI repeats), read from its run
+folders, and from the runs named under each table. In that run the loop at
+ff_hot with 16 pF did not finish within its time-out (see Run time), so its
+figures are missing below. cap_bank and slew_buffer
+are simulated from their drawn layout, extracted with wire capacitance by
+Magic (the **extracted core**); every other block is simulated from its
+schematic with junction areas and estimated wire loads. The calibration logic
+is co-simulated from its SystemVerilog. Rows still open are in
 `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+### Rows of the specification
+
+| row | limit | netlist | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| function_tt, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | | | met |
+| function, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | 28.4 dB | 40.2 dB | met |
+| reduction at 6 / 16 pF | 18 dB or more | extracted core | 26.4 / 35.0 dB | 36.5 / 29.3 dB | 71.2 dB / not finished | met where run |
+| ripple_reduction, 16 pF, 100 mVpp on VDD | 15 dB or more | extracted core | 35.0 dB | 29.3 dB | 40.8 dB | met |
+| cal_time at 6 / 16 pF | 30 us or less | extracted core | 11.88 us | 11.88 us | 11.88 us | met |
+| skew, worst edge of every driven slice, at 6 / 16 pF | 300 ps or less | extracted core | 169 / 162 ps | 93 / 100 ps | 151 ps / not finished | met where run |
+| offset, mean and 3 sigma, 30 samples | within 3 mV | schematic | -1.37 to +1.92 mV | | | met |
+| power at 16 pF | 5 mW or less | extracted core | 2.28 mW | | | met |
+| ota_pm | 60 deg or more | schematic | 68.3 deg | 69.2 deg | 65.5 deg | met |
+| model_agreement, logic_bench, logic_reset, flow | | | | | | not built, open |
+
+The reduction at 6 pF fell from 75 dB on the schematic bank to 26.4 dB on
+the extracted one. The schematic's code 4 gave exactly 6.0 pF; the drawn
+units are 5 % larger (0.262 pF), so the nearest code is 5 % off, and half a
+step of 0.25 pF is 4.2 % of 6 pF: a reduction near 26 dB is what the
+quantization of C_CAN leaves at 6 pF, unless the codes happen to fall on
+C_SUB as at ff_hot. At tt the other points match the same estimate: code
+22 gives 15.75 pF for 16 pF (36 dB) and code 11 gives 9.98 pF for 10.25 pF
+(31 dB), against 35.0 and 30.8 dB simulated.
+
+### Rows of the project
+
+Block budgets of the architecture, the supply pairings that the corner table
+leaves out, and the early trial. The swapped pairings are ss_cold with VDD5
+at 5.5 V and ff_hot with VDD5 at 4.5 V.
+
+| row | limit | netlist | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 87 ps | 191 ps / 141 ps | met |
+| slew_step_min / slew_step_max | 120 to 170 ps | extracted | 150 / 160 ps | 127 / 155 ps | 153 / 161 ps | met |
+| slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 170.4 ps | open |
+| slew_range | 2.1 ns or more | extracted | 2.34 ns | 2.19 ns | 2.38 ns | met |
+| slew_range at the swapped pairings | 2.1 ns or more | extracted | | 2.20 ns | 2.49 ns | met |
+| slew_rise_fall | 60 ps or less | extracted | 15 ps | 51 ps | 27 ps | met |
+| slew_rise_fall at the swapped pairings | 60 ps or less | extracted | | 62.6 ps | 91.6 ps | open |
+| slew_edge_fastest / slew_edge_slowest | 1.5 to 6 ns | extracted | 1.81 / 6.50 ns | 1.81 / 6.25 ns | 1.84 / 6.59 ns | open |
+| slew_edge_ff_low_vdd5 (slowest edge) | 6 ns or less | extracted | | | 6.86 ns | open |
+| shifter_rise / shifter_fall | 1000 ps or less | schematic | 562 / 558 ps | 709 / 718 ps | 532 / 497 ps | met |
+| shifter_mismatch, also swapped | 40 ps or less | schematic | 3.6 ps | 8.8 / 38.5 ps | 35.3 / 2.6 ps | met |
+| slew_power | 2 mW or less | extracted | 1.72 mW | 1.52 mW | 1.96 mW | met |
+| slew_power_ss_high_vdd5 | 2 mW or less | extracted | | 2.37 mW | | open |
+| slew_servo_pm | 60 deg or more | extracted | 88.8 deg | 103.1 deg | 72.3 deg | met |
+| slew_bias_start | 2 us or less | extracted | 1.69 us | 1.82 us | 1.55 us | met |
+| slew_islew_headroom | 0.3 V or more | extracted | 0.61 V | 0.53 V | 0.71 V | met |
+| delay_pwm_d_rise / fall | 1.6 to 1.95 ns | schematic | 1.73 / 1.75 ns | 1.84 / 1.86 ns | 1.74 / 1.75 ns | met |
+| early_centre | within 250 ps | schematic | -25 ps | 18 ps | -84 ps | met |
+| early_centre_ff_low_supplies | within 250 ps | schematic | | | 244 ps | met |
+| delay_current_pm / slew_current_pm | 60 deg or more | schematic | 67.8 / 70.0 deg | 77.1 / 71.0 deg | 65.8 / 69.1 deg | met |
+| delay_current_start / slew_current_start | 2 us or less | schematic | 1.27 / 1.61 us | 1.51 / 1.95 us | 1.14 / 1.30 us | met |
+| slew_current (i_slew against 10 uA times VDD5 / 5 V) | within 3 % | schematic | -0.34 % | | | met |
+| bias_power | 200 uW or less | schematic | 170 uW | 148 uW | 199 uW | met |
+| vcm_ripple | 1 mV or less | schematic | 0.46 mV | 0.52 mV | 0.47 mV | met |
+| early_flat | within 5 % | schematic | -2.0 % | -1.9 % | -3.6 % | met |
+| early_gain, P - N per 100 ps at 6 pF | 10 mV or more | schematic | 26.2 mV | 17.9 mV | 35.2 mV | met |
+| early_false_skew_edges, 3.2 ns against 2 ns edges | within 20 ps | schematic | -1.8 ps | -1.8 ps | -1.9 ps | met |
+| early_false_skew_step, 0.33 pF C_CAN step at 6 pF | within 30 ps | schematic | 0.9 ps | 10.0 ps | -8.1 ps | met |
+| early_offset, 3 sigma about the mean, 30 samples | within 40 ps | schematic | -28.4 to +27.4 ps | | | met |
+
+A midpoint of the slew buffer moves by half a ramp, so a range of 2.1 ns
+or more needs code 0's ramp at least 4.2 ns longer than code 15's; with the
+fastest edge at 1.8 ns and the current-starved ramp rounding off near the
+rails, the slowest edge lands at 6.2 to 6.6 ns. doc/failures.rst lists the
+rows still missed and what was tried.
+
+### Landing codes and skew per slice
+
+C_CAN = 4.0 + 0.5 CCODE pF on the schematic bank (5 % more drawn). The
+skew columns give the worst of every driven slice, rising and falling edge
+(V_CP's midpoint before V_SW's is negative).
+
+| corner | C_SUB | CCODE | SCODE | skew | reduction |
 |---|---|---|---|---|---|
-| function_tt, reduction at 10.25 pF | 18 dB or more | 32.2 dB | | | met |
-| function, reduction at 10.25 pF | 18 dB or more | 32.2 dB | 37.1 dB | 34.6 dB | met |
-| reduction at 6 / 16 pF | 18 dB or more | 74.9 / 62.5 dB | 24.9 / 38.0 dB | 33.7 / 39.0 dB | met |
-| ripple_reduction, 16 pF, 100 mVpp | 15 dB or more | 58.0 dB | 40.0 dB | 39.0 dB | met |
-| cal_time at 6 / 16 pF | 30 us or less | 19.43 us | 19.43 us | 19.43 us | met |
-| skew, worst edge, at 6 / 16 pF | 300 ps or less | 110 / 70 ps | 1220 / 870 ps | 170 / 130 ps | open |
-| offset, 3 sigma, 30 samples | within 3 mV | 0.66 mV | | | met |
-| power at 16 pF | 5 mW or less | 1.87 mW | | | met |
-| ota_pm | 60 deg or more | 68.3 deg | 69.2 deg | 65.5 deg | met |
-| model_agreement, logic, flow | | | | | not built, open |
+| tt | 6 pF | 4 | 11 | -168 ps | 26.4 dB |
+| tt | 10.25 pF | 11 | 10 | -196 ps | 30.8 dB |
+| tt | 16 pF | 22 | 8 | -162 ps | 35.0 dB |
+| ss_cold | 6 pF | 2 | 13 | +93 ps | 36.5 dB |
+| ss_cold | 10.25 pF | 10 | 12 | -131 ps | 28.4 dB |
+| ss_cold | 16 pF | 20 | 10 | -100 ps | 29.3 dB |
+| ff_hot | 6 pF | 5 | 10 | -151 ps | 71.2 dB |
+| ff_hot | 10.25 pF | 14 | 9 | -252 ps | 40.2 dB |
+| ff_hot | 16 pF | not finished in the signoff run | | | |
+| ss_cold, VDD5 5.5 V | 6 pF | 2 | 10 | +87 ps | 36.5 dB |
+| ff_hot, VDD5 4.5 V | 16 pF | 26 | 10 | +191 ps | 34.1 dB |
+| ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 11 | -141 ps | 40.7 dB |
 
-The project's own rows (block budgets of the architecture, the supply
-pairings that the corner table leaves out, and the early trial):
+The slew code lands between 6 and 13 at every point that finished, so the
+range has at least two steps to spare at each end. At tt every slice's midpoint comes
+80 to 200 ps before V_SW's: the early trial nulls the charge of V_CP's whole
+edge against V_SW's through its 50 Ohm source and C_SUB, while the skew row
+compares the midpoints at the sources.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| slew_step_min / slew_step_max | 120 to 170 ps | 133 / 153 ps | 121 / 157 ps | 133 / 143 ps | met |
-| slew_range | 2.1 ns or more | 2.17 ns | 2.09 ns | 2.07 ns | open |
-| slew_rise_fall | 60 ps or less | 23 ps | 89 ps | 45 ps | open |
-| slew_edge_fastest / slowest | 1.5 to 6 ns | 1.84 / 5.78 ns | 1.95 / 5.74 ns | 1.79 / 5.53 ns | met |
-| shifter_rise / shifter_fall | 1000 ps or less | 409 / 421 ps | 552 / 564 ps | 357 / 365 ps | met |
-| shifter_mismatch | 40 ps or less | 11.8 ps | 11.9 ps | 7.3 ps | met |
-| slew_range at ss_cold, 5.5 V / ff_hot, 4.5 V | 2.1 ns or more | | 2.53 ns | 1.73 ns | open at ff_hot |
-| shifter_rise at ss_cold, 5.5 V / ff_hot, 4.5 V | 1000 ps or less | | 649 ps | 331 ps | met |
-| skew at ss_cold, 5.5 V, 6 pF / ff_hot, 4.5 V, 16 pF | 300 ps or less | | 1020 ps | 200 ps | open at ss_cold |
-| delay_current_pm | 60 deg or more | 92.3 deg | 95.0 deg | 92.4 deg | met |
-| delay_current_start | 2 us or less | 1.00 us | 1.13 us | 0.99 us | met |
-| vcm_ripple | 1 mV or less | 0.46 mV | 0.52 mV | 0.47 mV | met |
-| early_gain, P - N per 100 ps | 10 mV or more | 112 mV | 68 mV | 156 mV | met |
-| early_false_skew_edges | within 20 ps | -10.4 ps | -8.5 ps | -11.9 ps | met |
-| early_false_skew_step | within 30 ps | 20.2 ps | 152 ps | -27.1 ps | open |
+R4: at ff_hot with 6 pF, P and N sit on the same side of vcm (about 1.05 V)
+in four of nine trials. In the trial of bit 3 (C_CAN 2 pF too large) both
+fall to 0.11 and 0.13 V, 20 mV apart, and the comparator still decides
+rightly; the loop lands on code 5 with 71 dB. A flip there needs 20 mV of
+comparator offset at 0.12 V common mode; the comparator testbench decides
+10 mV steps at 0.3 to 1.4 V and at the rails, and the comparator's offset
+under mismatch is not run yet.
 
-The slew_range and shifter_rise figures at the swapped supply pairings come
-from `signoff sim signoff/mote_null.toml slew_buffer` at ss_cold and ff_hot
-on the same netlists, as their runs inside the signoff run were stopped.
+### Mismatch
 
-The loop calibrates within the run at every point. Its landing codes, with
-C_CAN = 4.0 + 0.5 CCODE pF once the half cell is on:
+| run | samples | figure | result |
+|---|---|---|---|
+| offset row (schematic) | 30 at tt | pin-referred offset | mean 0.28 mV, sigma 0.55 mV, mean and 3 sigma -1.37 to +1.92 mV (limit 3 mV) |
+| early_offset row (schematic) | 30 at tt | skew-equivalent offset of the early trial | mean -0.5 ps, sigma 9.3 ps, mean and 3 sigma -28.4 to +27.4 ps (limit 40 ps), one trial at zero skew per sample referred by the nominal early gain |
+| `make loop-mismatch` (extracted core) | 5 at tt, 6 and 16 pF | reduction, skew, cal_time | every sample met: reduction 26.36 to 26.43 dB at 6 pF and 34.88 to 35.16 dB at 16 pF, skew 101 to 193 ps, cal_time 11.88 us; codes 4 with slew 10 or 11 at 6 pF, 22 with slew 7 or 8 at 16 pF (2026-12-20, with up to eleven other simulations beside it) |
 
-| corner | C_SUB | CCODE | SCODE | DONE after EN |
-|---|---|---|---|---|
-| tt | 6 pF | 4 | 11 | 19.43 us |
-| tt | 10.25 pF | 12 | 10 | 19.43 us |
-| tt | 16 pF | 24 | 8 | 19.43 us |
-| ss_cold | 6 pF | 2 | 15 | 19.43 us |
-| ss_cold | 10.25 pF | 10 | 15 | 19.43 us |
-| ss_cold | 16 pF | 20 | 15 | 19.43 us |
-| ff_hot | 6 pF | 6 | 6 | 19.43 us |
-| ff_hot | 10.25 pF | 15 | 5 | 19.43 us |
-| ff_hot | 16 pF | 29 | 3 | 19.43 us |
+### Crossed corners
 
-At ss_cold the slew code saturates at 15: the V_CP path (delay line, level
-shifter and slew buffer) is about 1 ns slower than at tt, more than the
-slew range covers, so V_CP's midpoint stays 0.9 to 1.2 ns after V_SW's. At
-10.25 pF the C_CAN code lands half a step from the target by construction
-(10.25 pF lies midway between two settings), which holds the reduction near
-32 dB.
+`make crossed` ran each block's shortest bench once at six crossings of the
+specification's ranges (2026-12-20; sweeps/crossed.toml, extracted core
+where the bench holds it): ss_hot (ss, 125 C, 1.62 V, 4.5 V, res and cap
+high), ff_cold (ff, -40 C, 1.98 V, 5.5 V, res and cap low), ff_low_supplies
+(ff, 125 C, 1.62 V, 4.5 V), ss_high_supplies (ss, -40 C, 1.98 V, 5.5 V),
+ss_passives_low (ss, -40 C, 1.62 V, 4.5 V, res and cap low) and
+ff_passives_high (ff, 125 C, 1.98 V, 5.5 V, res and cap high). The rows that
+miss there stand in signoff/pending under crossed_*:
 
-One loop point simulates 31.5 us and takes 35 to 45 minutes of one core
-on this machine (about 830 devices, about 4 ms per Newton iteration). The
-14 loop points run eight at a time, so `.ci/run` on a clean clone took
-113 minutes on 8 cores (2026-12-20, SIGNOFF OPEN), nearly four times the
-30 minutes aimed at; doc/failures.rst records what was tried.
+| bench | what misses a row's limit |
+|---|---|
+| slew_buffer | code 0's edge 6.15 to 6.96 ns everywhere; rise and fall 106 to 119 ps apart at ss_hot, ff_cold, ff_low_supplies and ss_high_supplies; at ss_hot a range of 2.03 ns and a least step of 112 ps; at ff_cold a largest step of 179 ps; power 2.03 to 2.36 mW at ff_cold, ss_high_supplies and ff_passives_high |
+| slew_servo | bias start 2.60 us at ss_hot, 2.07 us at ff_cold and 2.06 us at ss_passives_low (phase margin 69 to 96 deg everywhere) |
+| bias | power 210 uW at ff_passives_high |
+| delay_line | early-window centre -278 ps at ss_passives_low (pwm_d 1.69 to 1.80 ns everywhere) |
+| early, integrator | at ss_passives_low vcm falls to 0.68 V with the resistors and the sense current to 34 uA: early gain 5.8 mV, false skew of the C_CAN step 31.6 ps |
+| comparator, window, ota_ac | no row misses: decisions within 3.3 ns, OTA margin 66.5 to 81.5 deg |
 
-The pin at tt with 10.25 pF over 8 periods before EN and 8 periods after
-DONE, each less its mean (the loop run of that signoff run, schematic):
+The i_slew figure of the bias bench is 12 to 14 % off its typical value at
+every crossing, as intended: i_slew follows VDD5, and its row holds at tt.
+
+### Drawn core
+
+`signoff run signoff/core.toml` gives DRC zero and LVS matched on both
+cells, the bank's ratio of bit 4 to bit 0 at 15.998 (row bank_ratio, 16
+within 0.5 %) and the slew buffer's midpoint range with the drawn bank as
+its load at 2.22 ns or more (row slew_range_drawn, 2.1 ns). A unit moved from
+bit 3 to bit 4 (tests/faults/unit_moved.patch) fails LVS. cap_bank is
+31,454 um2, slew_buffer 357,746 um2.
+
+![cap_bank, metals and MIM](doc/cap_bank.png)
+![slew_buffer, metals and MIM](doc/slew_buffer.png)
+
+The plots are written by `make pictures` (layout/picture.py).
+
+### Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| a unit of bit 3 moved to bit 4 in the bank's plan | tests/faults/unit_moved.patch | LVS of signoff/core.toml |
+| the first pwm_d ramp capacitor at twice the unit | tests/faults/ramp_doubled.patch | delay_pwm_d_rise of signoff/mote_null.toml |
+
+### Run time
+
+`.ci/run` on a clean clone took 135 minutes on this machine's 8 cores
+(2026-12-20): 5 minutes for the build, the tests and signoff/core.toml, and
+131 minutes for the spec check of signoff/mote_null.toml. For most of it
+three to four other loop simulations (the loop-mismatch sweep and the demo)
+shared the machine, so it ran on about two thirds of it; the project's CI
+of the previous submission took 79 minutes. Either way this misses the 45 minutes of
+the budget, and the 120-minute limit is near. Wall time of each run in that
+signoff run, with twelve simulations on 8 cores most of the time:
+
+| bench | runs | minutes each | minutes in all |
+|---|---|---|---|
+| loop | 15 | 31 to 43, one stopped at 60 | 526 |
+| offset (bisection of 14 steps) | 30 | 4 to 6.4 | 168 |
+| early_offset | 30 | 2.6 to 5.2 | 125 |
+| early (six trials) | 3 | 17 to 22 | 64 |
+| slew_buffer (extracted) | 7 | 6 to 7.2 | 48 |
+| integrator_flat | 3 | 7 to 8 | 23 |
+| delay_line, bias, slew_servo, ota_ac | 13 | up to 2.7 | 17 |
+
+A loop point simulates 18.7 us. Alone on one core it took about 10
+minutes on the first circuit's schematic; with eight simulations on 8 cores
+it takes 13 to 20 minutes on the schematic and about 1.2 times that on the
+extracted slew buffer (two runs side by side at tt with 10.25 pF: 28 and
+33 minutes with eleven simulations on 8 cores). The point at ff_hot with 16 pF is the exception: it ran past its 60-minute time-out in the signoff run, and alone it took more than 60 minutes of one core, against about 25 for the others, for a cause not found yet; the bench's time-out is now 120 minutes. doc/failures.rst
+records what was tried for the run time.
+
+The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
+DONE, each less its mean (`make demo`, extracted core, 2026-12-20):
 
 ![pin before and after calibration at tt, 10.25 pF](doc/pin_tt.png)
 
 ## Commands
 
-`make demo` runs the loop at the typical corner with C_SUB of 10.25 pF,
-prints its figures and writes `doc/pin_tt.png`, the pin over 8 periods before
-EN and over 8 periods after DONE. `make test` is the test command: it builds
-the co-simulation library from source, runs the Tcl tests of the
-measurements, runs `signoff run signoff/mote_null.toml` and prints the open
-items of `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. CI runs it
-through `.ci/run`.
+| command | what it does |
+|---|---|
+| `make test` | the test command: builds the co-simulation library and the drawn core, runs the Tcl tests of the measurements, runs `signoff run` on signoff/core.toml and then on signoff/mote_null.toml, and prints the open items of signoff/pending; it fails on SIGNOFF FAIL or ERROR. CI runs it through `.ci/run`. |
+| `make layout` | draws cap_bank and slew_buffer with layout/core.tcl in Magic and writes their GDS, the slew buffer's merged extraction and its LVS schematic into build/layout |
+| `make pictures` | writes doc/cap_bank.png and doc/slew_buffer.png from the GDS with layout/picture.py in KLayout |
+| `make demo` | the loop at tt with 10.25 pF, its figures, and doc/pin_tt.png (the pin over 4 periods before EN and after DONE) |
+| `make crossed` | each block's shortest bench at six crossed corners (sweeps/crossed.toml), outside CI |
+| `make loop-mismatch` | the whole loop under mismatch, five samples at tt with 6 and 16 pF (sweeps/loop_mismatch.toml), outside CI |
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed stands in signoff/pending; the test command accepts it and prints
+the list.
 
 ## Tools
 
@@ -120,41 +245,48 @@ The project needs these tools on the machine:
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with d_cosim and its `vlnggen` script |
 | Verilator | the calibration logic inside ngspice |
+| Magic | draws and extracts the core (layout/core.tcl), and signoff's DRC and extraction |
+| Netgen | signoff's LVS (Debian package netgen-lvs) |
+| KLayout | the layout pictures (Debian package klayout) |
 | tclsh with tcltest | the measurement scripts and their tests |
 | gnuplot | the demo's plot only (Debian package gnuplot-nox) |
 
 The SKY130 PDK is read from `$PDK_ROOT`. Every package named in the
-specification is served on this machine.
+specification is served on this machine. `.ci/run` installs the Debian
+packages that are missing; Magic and signoff have no Debian package, and CI
+stops with a message when either is missing.
 
-## Layout
+## Layout of the repository
 
 | folder | contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top level mote_null.spice |
+| layout/ | core.tcl, the Magic script that draws cap_bank and, through slew_buffer.tcl, the slew buffer; picture.py for the PNGs |
 | rtl/ | cal_fsm.sv, the calibration logic, and cosim_top.sv, its wrapper for d_cosim |
 | bench/ | ngspice testbenches |
-| tools/ | the reduction measurement, the offset bisection and the demo plot |
-| tests/ | tests of the measurement scripts, with their records in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tools/ | the reduction measurement, the skew measurement included by the loop, the offset bisection and the demo plot |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (core.toml for the drawn core, mote_null.toml for the whole IP), the locked limits and the open items |
+| sweeps/ | the configurations of the crossed-corner and loop-mismatch sweeps, outside CI |
 | doc/ | the design review, the design failures and the plots |
 
 ## Calibration
 
 CLK runs at 50 MHz and the logic sees PWM through two synchronizer flops.
 While EN is low the codes are cleared, V_CP is static and the sense node is
-held at vcm. After EN rises the bias and the OTAs start during four PWM
-periods. The C_CAN search then tries bits 4 to 0, each on two periods of long
+held at vcm. After EN rises the bias and the OTAs start during two PWM
+periods. The C_CAN search then tries bits 4 to 0, each on one period of long
 windows (P for 120 ns after every rising edge, N after every falling edge),
 and keeps a bit when P saw the more positive residual. The half cell of
-C_CAN is then switched on, and the slew search tries bits 3 to 0, each on four
+C_CAN is then switched on, and the slew search tries bits 3 to 0, each on two
 periods of early windows, keeping a bit when V_CP is late. The half step of
 the slew code is then switched on and DONE is asserted. Each trial is
 followed by a period in which the comparator is strobed about 130 ns after the
-rising PWM edge and the integrators are reset, so the sequence takes 39
-periods.
+rising PWM edge and the integrators are reset, so the sequence takes 24
+periods, 11.88 us after EN.
 
 | output | meaning |
 |---|---|
 | DONE | calibration finished, codes frozen |
-| CCODE[4:0] | C_CAN = 4.0 + 0.5 CCODE pF with the half cell on |
+| CCODE[4:0] | C_CAN = 4.0 + 0.5 CCODE pF with the half cell on (schematic; 5 % more on the extracted bank) |
 | SCODE[3:0] | slew code, a higher code gives an earlier V_CP midpoint |
