@@ -345,11 +345,11 @@ slew_power_ss_high_vdd5
    squared. No attempt is recorded yet.
 
 loop at ff_hot with 16 pF
-   This loop point ran past its 60-minute time-out in the signoff run, and
-   run alone it took more than 60 minutes of one core, against about 25
-   for the other points; the same corner with 16 pF finished in 31 to 32
-   minutes with VDD5 at 4.5 V, with both supplies low and with ripple on
-   VDD. Its cause is not found yet, so reduction, skew and cal_time have
+   This loop point ran past its 60-minute time-out in the signoff run,
+   where the other points took 31 to 43 minutes, and run alone afterwards
+   it had not finished after 65 minutes of one core. The same corner with
+   16 pF finished in 31 to 32 minutes with VDD5 at 4.5 V, with both
+   supplies low and with ripple on VDD. Its cause is not found yet, so reduction, skew and cal_time have
    no figure there. The bench's time-out is 120 minutes meanwhile. No
    attempt is recorded yet.
 

@@ -123,8 +123,8 @@ skew columns give the worst of every driven slice, rising and falling edge
 | ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 11 | -141 ps | 40.7 dB |
 
 The slew code lands between 6 and 13 at every point that finished, so the
-range has at least two steps to spare at each end. At tt every slice's midpoint comes
-80 to 200 ps before V_SW's: the early trial nulls the charge of V_CP's whole
+range has at least two steps to spare at each end. At tt every slice's
+midpoint comes 80 to 200 ps before V_SW's: the early trial nulls the charge of V_CP's whole
 edge against V_SW's through its 50 Ohm source and C_SUB, while the skew row
 compares the midpoints at the sources.
 
@@ -164,8 +164,10 @@ miss there stand in signoff/pending under crossed_*:
 | early, integrator | at ss_passives_low vcm falls to 0.68 V with the resistors and the sense current to 34 uA: early gain 5.8 mV, false skew of the C_CAN step 31.6 ps |
 | comparator, window, ota_ac | no row misses: decisions within 3.3 ns, OTA margin 66.5 to 81.5 deg |
 
-The i_slew figure of the bias bench is 12 to 14 % off its typical value at
-every crossing, as intended: i_slew follows VDD5, and its row holds at tt.
+The i_slew figure of the bias bench (i_slew against 10 uA times VDD5 / 5 V)
+is 12 to 14 % off at every crossing, up with the MIM capacitors high and
+down with them low, as intended: i_slew follows the MIM corner so that the
+slew ramps, which charge MIM capacitance, do not. Its row holds at tt only.
 
 ### Drawn core
 
@@ -190,14 +192,17 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone took 135 minutes on this machine's 8 cores
-(2026-12-20): 5 minutes for the build, the tests and signoff/core.toml, and
-131 minutes for the spec check of signoff/mote_null.toml. For most of it
-three to four other loop simulations (the loop-mismatch sweep and the demo)
-shared the machine, so it ran on about two thirds of it; the project's CI
-of the previous submission took 79 minutes. Either way this misses the 45 minutes of
-the budget, and the 120-minute limit is near. Wall time of each run in that
-signoff run, with twelve simulations on 8 cores most of the time:
+`.ci/run` on a clean clone of the previous commit took 135 minutes on this
+machine's 8 cores (2026-12-20): about 4 minutes for the build, the tests and
+signoff/core.toml, and 131 minutes for the spec check of
+signoff/mote_null.toml. It ended in SIGNOFF FAIL because the loop at ff_hot
+with 16 pF passed its 60-minute time-out; everything else that failed
+stands in signoff/pending. For most of the run three to four other loop
+simulations (the loop-mismatch sweep and the demo) shared the machine, so it
+ran on about two thirds of it; the project's CI of the submission before
+took 79 minutes. Either way this misses the 45 minutes of the budget, and
+the 120-minute limit is near. Wall time of each run in that signoff run,
+with about twelve simulations on 8 cores most of the time:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
@@ -209,12 +214,17 @@ signoff run, with twelve simulations on 8 cores most of the time:
 | integrator_flat | 3 | 7 to 8 | 23 |
 | delay_line, bias, slew_servo, ota_ac | 13 | up to 2.7 | 17 |
 
-A loop point simulates 18.7 us. Alone on one core it took about 10
-minutes on the first circuit's schematic; with eight simulations on 8 cores
-it takes 13 to 20 minutes on the schematic and about 1.2 times that on the
-extracted slew buffer (two runs side by side at tt with 10.25 pF: 28 and
-33 minutes with eleven simulations on 8 cores). The point at ff_hot with 16 pF is the exception: it ran past its 60-minute time-out in the signoff run, and alone it took more than 60 minutes of one core, against about 25 for the others, for a cause not found yet; the bench's time-out is now 120 minutes. doc/failures.rst
-records what was tried for the run time.
+A loop point simulates 18.7 us. Alone on one core it took about 10 minutes
+on the first circuit's schematic, and 12 to 21 minutes with eight
+simulations on 8 cores in an earlier signoff run of the schematic. On the
+extracted slew buffer it takes about 1.2 times as long: two runs side by side
+at tt with 10.25 pF took 27 minutes (schematic) and 33 minutes (extracted)
+with eleven simulations on 8 cores. The point at ff_hot with 16 pF is the
+exception: it ran past its 60-minute time-out in the signoff run, where the
+other points took 31 to 43 minutes, and run alone afterwards it had not
+finished after 65 minutes of one core. Its cause is not found yet; the
+bench's time-out is now 120 minutes. doc/failures.rst records what was
+tried for the run time.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
 DONE, each less its mean (`make demo`, extracted core, 2026-12-20):
