@@ -234,6 +234,14 @@ Comparisons in ngspice's control language
    files named after the right-hand side and made the comparison fail. The
    loop testbench uses ``gt`` and ``lt``.
 
+Loop runs on a stale logic library
+   A loop run in a copy of the working tree never raised DONE and read
+   324 to 866 ps of skew: the copy carried build/cosim/cosim_top.so built
+   before the calibration sequence was shortened, so the logic still ran
+   39 periods. The Makefile rebuilds the library from rtl/ whenever a
+   source is newer, and CI builds it from a clean clone; copied trees now
+   run ``make cosim`` first.
+
 Run time of the loop
    A loop point took 35 to 45 minutes of one core at the first circuit, and
    CI 102 to 113 minutes on 8 cores. ngspice keeps trtol at 1 for the whole
