@@ -355,11 +355,15 @@ slew_power_ss_high_vdd5
 loop at ff_hot with 16 pF
    This loop point ran past its 60-minute time-out in the signoff run,
    where the other points took 31 to 43 minutes, and run alone afterwards
-   it had not finished after 65 minutes of one core. The same corner with
+   it had not finished after 90 minutes of one core. The same corner with
    16 pF finished in 31 to 32 minutes with VDD5 at 4.5 V, with both
-   supplies low and with ripple on VDD. Its cause is not found yet, so reduction, skew and cal_time have
-   no figure there. The bench's time-out is 120 minutes meanwhile. No
-   attempt is recorded yet.
+   supplies low and with ripple on VDD. The same deck stopped at 8 us took
+   9.2 minutes of one core (47,875 time points, three C_CAN trials
+   decided), and stopped at 13 us had not finished after 25 minutes, so
+   the time goes after 8 us, at the end of the C_CAN search or in the
+   slew search. Its cause is not found yet, so reduction, skew and
+   cal_time have no figure there. The bench's time-out is 120 minutes
+   meanwhile. No attempt is recorded yet.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in

@@ -222,8 +222,9 @@ at tt with 10.25 pF took 27 minutes (schematic) and 33 minutes (extracted)
 with eleven simulations on 8 cores. The point at ff_hot with 16 pF is the
 exception: it ran past its 60-minute time-out in the signoff run, where the
 other points took 31 to 43 minutes, and run alone afterwards it had not
-finished after 65 minutes of one core. Its cause is not found yet; the
-bench's time-out is now 120 minutes. doc/failures.rst records what was
+finished after 90 minutes of one core; the time goes after 8 us of the
+18.7 us (doc/failures.rst). Its cause is not found yet; the bench's
+time-out is now 120 minutes. doc/failures.rst records what was
 tried for the run time.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
