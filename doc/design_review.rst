@@ -89,8 +89,8 @@ other block from its schematic).
      - fails skew
      - The window charge lands on a coupling capacitor in series with a
        capacitor to vcm, which hold the summing node within a window, and the
-       OTA moves it into C_INT afterwards. A 12 pF capacitor from the
-       follower's node to VSS and R_long of 112 kOhm flatten the weight.
+       OTA moves it into C_INT afterwards. A 12 pF MIM capacitor on nb, the
+       node that R_long (112 kOhm) and R_early feed, flattens the weight.
      - early testbench (rows early_false_skew_edges, 20 ps or less, and
        early_gain); integrator_flat testbench (row early_flat, within 5 %)
      - False skew from 3.2 ns against 2 ns edges: -1.8 ps at tt and ss_cold,

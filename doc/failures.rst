@@ -239,8 +239,8 @@ Loop runs on a stale logic library
    324 to 866 ps of skew: the copy carried build/cosim/cosim_top.so built
    before the calibration sequence was shortened, so the logic still ran
    39 periods. The Makefile rebuilds the library from rtl/ whenever a
-   source is newer, and CI builds it from a clean clone; copied trees now
-   run ``make cosim`` first.
+   source is newer, and CI builds it from a clean clone; a copied tree
+   needs ``make cosim`` before a loop run.
 
 Run time of the loop
    A loop point took 35 to 45 minutes of one core at the first circuit, and
@@ -289,10 +289,10 @@ Run time of the loop
 
 Run time of the early trial
    One early trial (2.33 us, tolerances tightened for the few fC that the
-   integrators hold) takes about 50,000 time points, 118 s of one core on
-   an idle machine and about 240 s with eight simulations beside it, so
-   the early_offset testbench over 30 samples took about 2 hours of CPU
-   with two trials per sample. On sample 1 at tt: reltol 1e-3 cut the
+   integrators hold) takes about 50,000 time points, 118 s of one core with
+   four other simulations beside it and about 240 s with eight, so the
+   early_offset testbench over 30 samples took 5 to 6.6 minutes a sample,
+   nearly 3 hours of runs, with two trials per sample. On sample 1 at tt: reltol 1e-3 cut the
    points to 17,000 but the time only to 75 s, and moved the
    skew-equivalent offset from -6.10 to -1.46 ps (sample 2: 19.37 to
    18.44 ps), so it is not kept; CLK edges of 1 ns in place of 200 ps left
@@ -308,7 +308,8 @@ Run time of the loop on the extracted slew buffer
    minutes for the schematic, side by side with up to eleven other
    simulations on 8 cores. The extraction has 2,172 capacitors (774 under
    0.1 fF); dropping those under 0.5 fF (770 left, 2.3 % of the
-   capacitance) moved code 8's midpoint by 49 ps and did not change the
+   capacitance) moved code 8's midpoint by 49 ps at tt with VDD5 at 4.5 V
+   and did not change the
    slew_buffer testbench's run time, so all are kept.
 
 Limits still missed
