@@ -67,7 +67,8 @@ XRR57 rr56 rr57 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the d
 XRR58 rr57 rr58 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
 XRR59 rr58 rr59 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
 XRR60 rr59 rr60 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
-XRR61 rr60 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
+XRR61 rr60 rr61 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
+XRR62 rr61 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ same unit as the dac string
 
 * dac string
 XRS1 vset rmin1 VSS sky130_fd_pr__res_high_po W=2.85 L=7.5  $ sets the fastest code

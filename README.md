@@ -66,20 +66,20 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 87 ps | 191 ps / 141 ps | met |
-| slew_step_min / slew_step_max | 120 to 170 ps | extracted | 150 / 160 ps | 127 / 155 ps | 153 / 161 ps | met |
-| slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 170.4 ps | open |
-| slew_range | 2.1 ns or more | extracted | 2.34 ns | 2.19 ns | 2.38 ns | met |
-| slew_range at the swapped pairings | 2.1 ns or more | extracted | | 2.20 ns | 2.49 ns | met |
-| slew_rise_fall | 60 ps or less | extracted | 15 ps | 51 ps | 27 ps | met |
-| slew_rise_fall at the swapped pairings | 60 ps or less | extracted | | 62.6 ps | 91.6 ps | open |
-| slew_edge_fastest / slew_edge_slowest | 1.5 to 6 ns | extracted | 1.81 / 6.50 ns | 1.81 / 6.25 ns | 1.84 / 6.59 ns | open |
-| slew_edge_ff_low_vdd5 (slowest edge) | 6 ns or less | extracted | | | 6.86 ns | open |
+| slew_step_min / slew_step_max | 120 to 170 ps | extracted | 146 / 158 ps | 124 / 153 ps | 150 / 159 ps | met |
+| slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 167.5 ps | met |
+| slew_range | 2.1 ns or more | extracted | 2.30 ns | 2.15 ns | 2.34 ns | met |
+| slew_range at the swapped pairings | 2.1 ns or more | extracted | | 2.16 ns | 2.45 ns | met |
+| slew_rise_fall | 60 ps or less | extracted | 14 ps | 49 ps | 27 ps | met |
+| slew_rise_fall at the swapped pairings | 60 ps or less | extracted | | 63.0 ps | 88.0 ps | open |
+| slew_edge_fastest / slew_edge_slowest | 1.5 to 6 ns | extracted | 1.78 / 6.39 ns | 1.79 / 6.15 ns | 1.82 / 6.48 ns | open |
+| slew_edge_ff_low_vdd5 (slowest edge) | 6 ns or less | extracted | | | 6.75 ns | open |
 | shifter_rise / shifter_fall | 1000 ps or less | schematic | 562 / 558 ps | 709 / 718 ps | 532 / 497 ps | met |
 | shifter_mismatch, also swapped | 40 ps or less | schematic | 3.6 ps | 8.8 / 38.5 ps | 35.3 / 2.6 ps | met |
-| slew_power | 2 mW or less | extracted | 1.72 mW | 1.52 mW | 1.96 mW | met |
-| slew_power_ss_high_vdd5 | 2 mW or less | extracted | | 2.37 mW | | open |
+| slew_power | 2 mW or less | extracted | 1.73 mW | 1.52 mW | 1.96 mW | met |
+| slew_power_ss_high_vdd5 | 2 mW or less | extracted | | 2.38 mW | | open |
 | slew_servo_pm | 60 deg or more | extracted | 88.8 deg | 103.1 deg | 72.3 deg | met |
-| slew_bias_start | 2 us or less | extracted | 1.69 us | 1.82 us | 1.55 us | met |
+| slew_bias_start | 2 us or less | extracted | 1.67 us | 1.80 us | 1.55 us | met |
 | slew_islew_headroom | 0.3 V or more | extracted | 0.61 V | 0.53 V | 0.71 V | met |
 | delay_pwm_d_rise / fall | 1.6 to 1.95 ns | schematic | 1.73 / 1.75 ns | 1.84 / 1.86 ns | 1.74 / 1.75 ns | met |
 | early_centre | within 250 ps | schematic | -25 ps | 18 ps | -84 ps | met |
@@ -98,8 +98,13 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 A midpoint of the slew buffer moves by half a ramp, so a range of 2.1 ns
 or more needs code 0's ramp at least 4.2 ns longer than code 15's; with the
 fastest edge at 1.8 ns and the current-starved ramp rounding off near the
-rails, the slowest edge lands at 6.2 to 6.6 ns. doc/failures.rst lists the
+rails, the slowest edge lands at 6.2 to 6.5 ns. doc/failures.rst lists the
 rows still missed and what was tried.
+
+The slew buffer's rows and the slew servo's were run again with `signoff sim`
+at each corner and swapped pairing after the reference string was lengthened
+from 61 to 62 units (2026-12-20), and their figures above come from those
+runs. The loop was not run again with that change.
 
 ### Landing codes and skew per slice
 
@@ -174,7 +179,7 @@ slew ramps, which charge MIM capacitance, do not. Its row holds at tt only.
 `signoff run signoff/core.toml` gives DRC zero and LVS matched on both
 cells, the bank's ratio of bit 4 to bit 0 at 15.998 (row bank_ratio, 16
 within 0.5 %) and the slew buffer's midpoint range with the drawn bank as
-its load at 2.22 ns or more (row slew_range_drawn, 2.1 ns). A unit moved from
+its load at 2.19 ns or more (row slew_range_drawn, 2.1 ns). A unit moved from
 bit 3 to bit 4 (tests/faults/unit_moved.patch) fails LVS. cap_bank is
 31,454 um2, slew_buffer 357,746 um2.
 
