@@ -89,7 +89,8 @@ cw_rst_b di_rst_b VSS 15f
 
 .save vout_p vout_n
 
-* The integrators hold a few fC per window, and at the default tolerances the switch
-* edges alone leave errors of that size, so the tolerances are tightened here.
+* The integrators hold a few fC per window, and at the default reltol the switch edges
+* alone leave errors of that size, so reltol is tightened here. chgtol stays at its
+* default, because 1e-16 took 2.8 times the time points for 0.5 ps of early offset.
 .option klu
-.options reltol=1e-4 chgtol=1e-16
+.options reltol=1e-4

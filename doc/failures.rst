@@ -147,6 +147,14 @@ Slew range scaled with VDD5
    on VDD5 or the MIM corner, and the range is 2.16 to 2.35 ns at the
    corners and both swapped pairings.
 
+Slew step too large at ff_hot with VDD5 at 4.5 V
+   The step from code 0 to 1 was 170.4 ps at ff_hot with VDD5 at 4.5 V,
+   where the range was 2.49 ns against 2.19 ns at ss_cold. The reference
+   string now has 62 units in place of 61, which raises every slice
+   current by 1.6 %. The step is 167.5 ps there, and at ss_cold the range
+   is 2.15 ns and the least step 124.1 ps (extracted, ``signoff sim ...
+   slew_buffer`` at each corner and swapped pairing).
+
 Slew servo margin
    The servo had 56 deg at ff_hot, because its zero resistor (about
    15 kOhm) was below 1/gm of MA5 (about 30 kOhm) and left the zero in the
@@ -302,6 +310,19 @@ Run time of the early trial
    samples' slopes, 0.238 to 0.260 mV/ps), which reads -6.35 and 19.58 ps
    on samples 1 and 2 against -6.10 and 19.37 ps from two trials.
 
+   Most of the early trial's time points went to the bias block's clocked
+   switches, whose charges of a few fC fell under chgtol at 1e-16. With
+   chgtol back at its default of 1e-14 and reltol kept at 1e-4, sample 1
+   took 18,000 time points in place of 50,000 and read -6.91 ps, against
+   -6.35 ps before and -6.44 ps from a reference at reltol 1e-5 and chgtol
+   1e-16 (103,000 points). The early testbench at tt then read an early
+   gain of 25.99 mV per 100 ps (26.21 before), a false skew of -2.38 ps
+   from unequal edges (-1.81) and -0.28 ps from the C_CAN step (0.89), and
+   integrator_flat -2.24 % (-1.99 %), so the default chgtol is kept for
+   both front-end benches. Starting the trial one period earlier, after
+   0.57 us of settling in place of 1.07 us, moved sample 1 by 1.3 ps more
+   and saved a quarter of the points; it is not kept.
+
 Run time of the loop on the extracted slew buffer
    With the drawn slew buffer's extraction in place of its schematic, a
    loop point at tt with 10.25 pF took 32.7 minutes against 26.9
@@ -321,23 +342,47 @@ at each are listed; none has three yet, so each stays open until the rest
 of the specification is built.
 
 slew_edge_slowest and slew_edge_ff_low_vdd5
-   Code 0's edge (10 to 90 %) is 6.50 ns at tt, 6.25 ns at ss_cold,
-   6.59 ns at ff_hot and 6.86 ns at ff_hot with VDD5 at 4.5 V, against
-   6 ns (extracted slew buffer). A midpoint moves by half a ramp, so the
-   range of 2.1 ns or more needs code 0's ramp at least 4.2 ns longer than
-   code 15's, and the current-starved ramp rounds off near the rails,
-   which lengthens the 10 to 90 % time further. It was 5.5 to 5.8 ns on
-   the first circuit's schematic, before the ramp current followed VDD5
-   and the drawn wire loads came in.
-   No attempt at this row is recorded yet. What is open: a range closer
-   to 2.1 ns now that pwm_d no longer spreads (2.19 to 2.49 ns over the
-   corners and pairings), a faster code 15 (1.67 to 1.97 ns against the
-   1.5 ns floor), and a ramp that stays linear nearer the rails.
-
-slew_steps_ff_low_vdd5
-   170.4 ps against 170 ps at ff_hot with VDD5 at 4.5 V (extracted), where
-   the range is 2.49 ns, 0.3 ns more than at ss_cold. No attempt is
-   recorded yet; the same trim of the range would bring it in.
+   Code 0's edge (10 to 90 %) is 6.50 ns at tt, 6.25 ns at ss_cold, 6.59
+   ns at ff_hot and 6.86 ns at ff_hot with VDD5 at 4.5 V, against 6 ns
+   (extracted slew buffer). A midpoint moves by half a ramp, so the range
+   of 2.1 ns or more needs code 0's ramp at least 4.2 ns longer than code
+   15's, and the current-starved ramp rounds off near the rails, which
+   lengthens the 10 to 90 % time further. It was 5.5 to 5.8 ns on the
+   first circuit's schematic, before the ramp current followed VDD5 and
+   the drawn wire loads came in.
+   The edge is long for its range because the ramp is not linear. On the
+   extracted slew buffer at ff_hot with VDD5 at 4.5 V, code 0's rising
+   ramp takes 3.1 ns from 10 to 50 % and 3.8 ns from 50 to 90 %. The pMOS
+   switch drops about 1 V early in the ramp and little near its end, so p2
+   follows the output more closely as it rises and adds its capacitance to
+   the load, while the charge that p2 gives up at switch-on carries the
+   first 10 % in 0.3 ns. Code 0's 10 to 90 % edge therefore lasts about as
+   long as a linear ramp from rail to rail with the same midpoint.
+   Two attempts are recorded (extracted slew buffer, ``signoff sim ...
+   slew_buffer`` at each corner and pairing). The longer reference string
+   that brought in the largest step (Slew step too large at ff_hot with
+   VDD5 at 4.5 V) gives 6.39 ns at tt, 6.15 ns at ss_cold, 6.48 ns at
+   ff_hot and 6.75 ns at ff_hot with VDD5 at 4.5 V, and is kept. One unit
+   fewer in the fastest code's segment on top of it made code 15 faster
+   (1.65 ns at tt) and gave 6.24 ns at tt, 6.01 ns at ss_cold and 6.59 ns
+   at ff_hot with 4.5 V, but the step from code 14 to 15 at ss_cold fell
+   to 119.9 ps, so it was dropped.
+   Trimming the range and code 15 cannot reach 6 ns alone. Code 0's edge
+   exceeds code 15's by about twice the range, and the range is 7 % larger
+   at tt and 14 % larger at ff_hot with 4.5 V than at ss_cold, where it
+   must stay above 2.1 ns. With code 15 at 1.5 ns, tt would then land at
+   6.0 ns and ff_hot with 4.5 V at 6.3 ns.
+   Two changes toward a more linear ramp were tried on the extracted
+   netlist with device widths edited by hand, codes 0 and 15 only, and
+   were not drawn. MQ4 and MQ2 twice as wide, to leave the stacks more
+   headroom at the rails, lengthened code 0's edge at ff_hot with 4.5 V
+   from 6.59 to 6.70 ns (with the fastest segment cut as above). Slice
+   switches twice as wide, with i_slew raised by 71/62 to stand for a
+   71-unit reference string, gave 5.93 ns at tt and 6.31 ns at ff_hot with
+   4.5 V, but the range at ss_cold fell to 2.07 ns and the falling
+   midpoint at code 15 came 90 ps after the rising one at ss_cold with 5.5
+   V. With the range restored the gain is about 0.25 ns, which brings no
+   row in.
 
 slew_rise_fall_ss_high_vdd5 and slew_rise_fall_ff_low_vdd5
    Rising and falling midpoints are 62.6 ps apart at ss_cold with VDD5 at
@@ -347,24 +392,46 @@ slew_rise_fall_ss_high_vdd5 and slew_rise_fall_ff_low_vdd5
    held at tt alone, and both mirrors at 13 units with the nMOS stack
    widened (48 and 56 ps on the schematic). The level shifter's own
    mismatch moves with VDD5 (Level shifter delay moved with VDD5).
+   With the 62-unit reference string the figures are 63.0 ps and 88.0 ps,
+   and 14 to 49 ps at the three corners (extracted).
+   A fixed trim cannot bring both pairings in, because the difference
+   changes sign along the code range and the sign of that slope differs
+   between the two. On the extracted slew buffer before the longer string,
+   the falling midpoint comes 59 ps before the rising one at code 0 and
+   62 ps after it at code 15 at ss_cold with 5.5 V, and 91 ps after it at
+   code 0 and 29 ps before it at code 15 at ff_hot with 4.5 V. A trim of
+   either mirror tilts both the same way, and a trim of the switch
+   drivers' delay shifts every code alike.
 
 slew_power_ss_high_vdd5
    2.37 mW at ss_cold with VDD5 at 5.5 V against 2 mW (extracted), most of
    it C_CAN and the slices' load switched at 2 MHz, which goes as VDD5
-   squared. No attempt is recorded yet.
+   squared. No attempt is recorded yet. On the schematic with its wire
+   loads (62-unit reference string, code 8) the 428 uA from VDD5 divide
+   as follows.
+
+   =========================================  =======
+   part                                       current
+   =========================================  =======
+   slice stacks (C_CAN and their own nodes)   163 uA
+   bias, servo and reference legs             162 uA
+   x and switch drivers                       55 uA
+   slice enables                              29 uA
+   predrive                                   15 uA
+   =========================================  =======
 
 loop at ff_hot with 16 pF
-   This loop point ran past its 60-minute time-out in the signoff run,
-   where the other points took 31 to 43 minutes, and run alone afterwards
-   it had not finished after 90 minutes of one core. The same corner with
-   16 pF finished in 31 to 32 minutes with VDD5 at 4.5 V, with both
-   supplies low and with ripple on VDD. The same deck stopped at 8 us took
-   9.2 minutes of one core (47,875 time points, three C_CAN trials
-   decided), and stopped at 13 us had not finished after 25 minutes, so
-   the time goes after 8 us, at the end of the C_CAN search or in the
-   slew search. Its cause is not found yet, so reduction, skew and
-   cal_time have no figure there. The bench's time-out is 120 minutes
-   meanwhile. No attempt is recorded yet.
+   This loop point ran past its 60-minute time-out in the signoff run of
+   2026-12-20, where the other points took 31 to 43 minutes. Its deck from
+   that run, run again alone on one core, finished in 16.8 minutes with
+   codes 27 and 7, a reduction of 40.7 dB, a skew of 182.6 ps and a
+   calibration time of 11.88 us, and a run of the same deck stopped every
+   0.5 us showed no slow stretch. The 90 minutes measured before were a
+   `signoff sim ... --at csub_pf=16` run, which runs every loop point of the
+   corner at that C_SUB one after the other, and the stop at 13 us was
+   timed with twelve simulations on 8 cores. The point is slower than the
+   others by about a fifth, not stalled; the bench's time-out stays at 120
+   minutes.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
@@ -380,12 +447,36 @@ CI time
    The budget is 15 minutes of one core for a loop point and 45 minutes
    of CI on 8 cores. ``.ci/run`` on a clean clone took 135 minutes here
    (2026-12-20), with three or four other loop simulations sharing the
-   machine for most of the run, and the project's CI of the previous
-   submission 79 minutes. The fifteen loop points took 31 to 43 minutes
-   each under that load, the offset bisection 168 minutes of runs and the
-   early_offset samples 125. Attempts so far: xtrtol 7 and 2 (not kept),
+   machine for most of the run, and the project's CI of that submission
+   80 minutes. The fifteen loop points took 31 to 43 minutes each under
+   that load, the offset bisection 168 minutes of runs and the
+   early_offset samples 125. Attempts before: xtrtol 7 and 2 (not kept),
    a shorter run and calibration (kept), reltol 1e-3, 1 ns CLK edges and
    Gear integration on the early trial (not kept), one early trial per
-   mismatch sample (kept). Open: fewer bisection steps for the offset row,
-   and a loop point within 15 minutes.
+   mismatch sample (kept).
+
+   A loop point takes about 17 minutes of one core (ff_hot with 16 pF,
+   16.8 minutes alone). Over its first 3 us at ff_hot, 11,335 time points
+   were taken. With CLK stopped there were 2,495, with the bias block's
+   switched capacitors unclocked 5,706, with the logic unclocked 11,321,
+   and with a CLK free of breakpoints (a tanh of a sine) 10,162, so half
+   of the points go to the bias block's clock phases and switches. Gear
+   integration took 14,964 and abstol at 1e-10 11,335. chgtol lets those
+   steps grow (6,068 points at 1e-13, 7,192 at 5e-14, 8,346 at 3e-14) but
+   not without moving V_CP's edges. At 1e-13 the loop at tt kept its codes
+   at 6, 10.25 and 16 pF, with the reduction within 0.003 dB and the skew
+   7 to 10 ps higher, and ran in 9.3 minutes at ff_hot with 16 pF; but at
+   ff_hot with 6 pF b_half's rising edge read +104, -9, +108 and +90 ps
+   over the four measured periods against 13 to 14 ps, and the reduction
+   fell from 71.2 to 65.6 dB. At 5e-14 the same point read b_fix's rising
+   edge at -110 and -112 ps in two periods and -128 ps in the other two,
+   the worst skew 131.8 against 150.6 ps; at 3e-14 138.8 ps and 69.9 dB.
+   At tt with 6 pF both held within 4 ps. None is kept, because the
+   smaller slices' edges lose their period-to-period repeatability at
+   ff_hot. Kept in this round: chgtol at its default in the front-end
+   benches (Run time of the early trial) and seven bisection steps over
+   0.25 pF for the offset row in place of twelve over 1 pF, which reads
+   samples 1 and 2 at -0.757 and 1.094 mV against -0.688 and 1.069 mV,
+   within the 0.17 mV of its last interval, in 9 runs a sample in place of
+   14. The loop point itself still misses 15 minutes.
 

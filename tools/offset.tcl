@@ -3,9 +3,12 @@
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_VDD5 set.
 # Prints offset_mv, the pin step at which the C_CAN decision flips.
 
+# The pin moves 43.4 mV per pF of C_CAN error at tt, so a span of 0.25 pF
+# covers +-10.8 mV, over three times the 3 mV limit, and seven halvings
+# leave an interval of 0.17 mV, whose middle is within 0.09 mV.
 namespace eval offset {
-    variable steps 12
-    variable span_pf 1.0
+    variable steps 7
+    variable span_pf 0.25
     variable runs 0
 }
 
