@@ -65,7 +65,7 @@ CCN vout_n 0 20f
 XLDL i_dl i_dl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLSL i_slew i_slew 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* The integrators hold a few fC per window, and at the default reltol the switch edges
-* alone leave errors of that size, so reltol is tightened here. chgtol stays at its
-* default, because 1e-16 took 2.8 times the time points for 0.5 ps of early offset.
-.options reltol=1e-4
+* The integrators hold a few fC per window, and at the default tolerances the switch
+* edges alone leave errors of that size, so the tolerances are tightened here. The
+* early weight at ss_cold moved from -1.9 to +1.6 % with chgtol at its default.
+.options reltol=1e-4 chgtol=1e-16

@@ -32,14 +32,12 @@ other block from its schematic).
        MIM corner.
      - slew_buffer testbench (rows slew_step_min, slew_step_max, slew_range
        and their swapped-pairing rows); loop landing codes
-     - Steps 127 to 161 ps and range 2.19 to 2.38 ns at the three corners,
-       2.20 and 2.49 ns at the swapped pairings (slew_buffer testbench in the
-       signoff run, extracted). The loop lands on slew codes 6 to 13 at every
-       point that finished (all but ff_hot with 16 pF), none at an end of the
-       range (extracted core). Open: the largest step at ff_hot with VDD5 at
-       4.5 V is 170.4 ps against 170 ps, and code 0's edge is 6.25 to 6.86 ns
-       against 6 ns (rows slew_steps_ff_low_vdd5, slew_edge_slowest,
-       slew_edge_ff_low_vdd5).
+     - Steps 124 to 159 ps and range 2.15 to 2.34 ns at the three corners,
+       2.16 and 2.45 ns with a largest step of 167.5 ps at the swapped
+       pairings (slew_buffer testbench in the signoff run, extracted). The
+       loop lands on slew codes 6 to 13 at every point, none at an end of the
+       range (extracted core). Open: code 0's edge is 6.15 to 6.75 ns
+       against 6 ns (rows slew_edge_slowest, slew_edge_ff_low_vdd5).
    * - R2
      - A 5 % pull-up to pull-down mismatch and the level shifter move one
        edge against the other by up to 190 ps, and the search nulls only
@@ -78,7 +76,7 @@ other block from its schematic).
      - At ff_hot with 6 pF (signoff run, extracted core) P and N sit on the
        same side of vcm in four of nine trials. In the trial of bit 3, with
        C_CAN 2 pF too large, both fall to 0.11 and 0.13 V, 20 mV apart; the
-       comparator decides it rightly and the loop lands on code 5 with 71 dB.
+       comparator decides it rightly and the loop lands on code 5 with 66.8 dB.
        A flip there needs 20 mV of comparator offset at 0.12 V common mode,
        beyond what the comparator testbench decides (10 mV from 0.3 to 1.4 V
        and at the rails); the comparator's mismatch run is not made, so this
@@ -161,14 +159,16 @@ other block from its schematic).
      - fails CI's 45-minute budget
      - A shorter run and calibration (kept); xtrtol 7 and 2 (not kept, they
        moved V_CP's edges by up to 29 ps); one early trial per mismatch
-       sample.
+       sample; chgtol at its default in the early trial and a
+       bisection of seven steps for the offset row (kept); chgtol of 1e-13,
+       5e-14 and 3e-14 in the loop (not kept, the smaller slices' edges
+       moved by 18 to 95 ps at ff_hot).
      - CI time and CPU time per bench in the README
-     - Not met. .ci/run on a clean clone took 135 minutes on 8 cores with
-       three to four other loop simulations beside it for most of the run
-       (2026-12-20), and the project's CI of the previous submission 79
-       minutes, against 45. The fifteen loop points, the offset bisection and
-       the early_offset samples take most of it (README, run time;
-       doc/failures.rst, run time of the loop and of the early trial).
+     - Not met. .ci/run on a clean clone took 66 minutes on 8 cores and 496
+       minutes of CPU (2026-12-21), against 45 and 200. The fifteen loop
+       points take 319 of them at about 17 minutes each, against 15; half
+       of a loop point's time points go to the bias block's clocked
+       switches (README, run time; doc/failures.rst, CI time).
    * - R10
      - A .meas result keeps seven significant digits, so a difference of two
        absolute times near 26 us is a multiple of 10 ps. skew_ps read the
@@ -191,7 +191,7 @@ other block from its schematic).
      - near the skew limit at a crossed corner
      - A row of the project's own.
      - row skew_ff_low_supplies (loop at that crossing)
-     - 141 ps with slew code 11 at ff_hot with 1.62 V and 4.5 V, 16 pF (row
+     - 172 ps with slew code 11 at ff_hot with 1.62 V and 4.5 V, 16 pF (row
        skew_ff_low_supplies, signoff run, extracted core), met.
    * - R12
      - At 40 % duty the disabled spectrum has nulls at the 5th and 10th
@@ -218,8 +218,7 @@ other block from its schematic).
        from tt, in place of +1.30 and -0.42 ns (delay_line testbench,
        schematic). The loop lands on slew codes 6 to 13 at every corner and
        supply pairing, two or more steps from each end (signoff run,
-       extracted core), except ff_hot with 16 pF, whose run did not finish.
-       Met where run.
+       extracted core). Met.
    * - R14
      - The false skew grows 82 to 104 ps per ns of window offset, and a
        centre 0.5 ns from the 11 pF midpoint is 0.875 ns off the 6 pF

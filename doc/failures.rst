@@ -317,9 +317,10 @@ Run time of the early trial
    -6.35 ps before and -6.44 ps from a reference at reltol 1e-5 and chgtol
    1e-16 (103,000 points). The early testbench at tt then read an early
    gain of 25.99 mV per 100 ps (26.21 before), a false skew of -2.38 ps
-   from unequal edges (-1.81) and -0.28 ps from the C_CAN step (0.89), and
-   integrator_flat -2.24 % (-1.99 %), so the default chgtol is kept for
-   both front-end benches. Starting the trial one period earlier, after
+   from unequal edges (-1.81) and -0.28 ps from the C_CAN step (0.89), so
+   the default chgtol is kept for the early trial. integrator_flat read
+   -2.24 % at tt (-1.99 % before) but +1.62 % at ss_cold (-1.85 %), so the
+   integrator testbenches keep chgtol at 1e-16. Starting the trial one period earlier, after
    0.57 us of settling in place of 1.07 us, moved sample 1 by 1.3 ps more
    and saved a quarter of the points; it is not kept.
 
@@ -336,10 +337,10 @@ Run time of the loop on the extracted slew buffer
 Limits still missed
 -------------------
 
-These rows miss in the signoff run of 2026-12-20 on a clean clone
+These rows miss in the signoff run of 2026-12-21 on a clean clone
 (extracted core) and stand in signoff/pending with their figures. Attempts
-at each are listed; none has three yet, so each stays open until the rest
-of the specification is built.
+at each are listed, and each stays open until the rest of the
+specification is built.
 
 slew_edge_slowest and slew_edge_ff_low_vdd5
    Code 0's edge (10 to 90 %) is 6.50 ns at tt, 6.25 ns at ss_cold, 6.59
@@ -437,11 +438,12 @@ Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
    signoff/pending under crossed_* and in the README. Beside the slew
    buffer's edges, they are the temperature crossings of the slew
-   buffer's rise and fall (106 to 119 ps), the slew bias's start at ss
-   125 C (2.60 us), the bias power at ff 125 C with the passives high
-   (210 uW), and the front end at ss -40 C with the passives low, where
-   vcm, referred to a resistor, falls to 0.68 V. No attempt at them is
-   recorded yet.
+   buffer's rise and fall (102 to 129 ps with the 62-unit reference
+   string), the slew bias's start at ss 125 C (2.60 us), the level
+   shifter's rise against fall at ff 125 C with both supplies low (45.5
+   ps), the bias power at ff 125 C with the passives high (210 uW), and the
+   front end at ss -40 C with the passives low, where vcm, referred to a
+   resistor, falls to 0.68 V. No attempt at them is recorded yet.
 
 CI time
    The budget is 15 minutes of one core for a loop point and 45 minutes
@@ -473,8 +475,8 @@ CI time
    the worst skew 131.8 against 150.6 ps; at 3e-14 138.8 ps and 69.9 dB.
    At tt with 6 pF both held within 4 ps. None is kept, because the
    smaller slices' edges lose their period-to-period repeatability at
-   ff_hot. Kept in this round: chgtol at its default in the front-end
-   benches (Run time of the early trial) and seven bisection steps over
+   ff_hot. Kept in this round: chgtol at its default in the early trial
+   (Run time of the early trial) and seven bisection steps over
    0.25 pF for the offset row in place of twelve over 1 pF, which reads
    samples 1 and 2 at -0.757 and 1.094 mV against -0.688 and 1.069 mV,
    within the 0.17 mV of its last interval, in 9 runs a sample in place of

@@ -22,12 +22,10 @@ Reduction in Conducted EMI of LIN Drivers in System Basis Chips", chapter 4.
 
 ## Results
 
-The figures below come from `signoff run signoff/mote_null.toml` on a clean
-clone of the project (2026-12-20, the run that CI repeats), read from its run
-folders, and from the runs named under each table. In that run the loop at
-ff_hot with 16 pF did not finish within its time-out (see Run time), so its
-figures are missing below. cap_bank and slew_buffer
-are simulated from their drawn layout, extracted with wire capacitance by
+The figures below come from `signoff run signoff/mote_null.toml` in `.ci/run`
+on a clean clone of the project (2026-12-21, the run that CI repeats), read
+from its run folders, and from the runs named under each table. cap_bank and
+slew_buffer are simulated from their drawn layout, extracted with wire capacitance by
 Magic (the **extracted core**); every other block is simulated from its
 schematic with junction areas and estimated wire loads. The calibration logic
 is co-simulated from its SystemVerilog. Rows still open are in
@@ -38,13 +36,13 @@ is co-simulated from its SystemVerilog. Rows still open are in
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | | | met |
-| function, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | 28.4 dB | 40.2 dB | met |
-| reduction at 6 / 16 pF | 18 dB or more | extracted core | 26.4 / 35.0 dB | 36.5 / 29.3 dB | 71.2 dB / not finished | met where run |
+| function, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | 28.4 dB | 40.1 dB | met |
+| reduction at 6 / 16 pF | 18 dB or more | extracted core | 26.4 / 35.0 dB | 36.5 / 29.3 dB | 66.8 / 40.7 dB | met |
 | ripple_reduction, 16 pF, 100 mVpp on VDD | 15 dB or more | extracted core | 35.0 dB | 29.3 dB | 40.8 dB | met |
 | cal_time at 6 / 16 pF | 30 us or less | extracted core | 11.88 us | 11.88 us | 11.88 us | met |
-| skew, worst edge of every driven slice, at 6 / 16 pF | 300 ps or less | extracted core | 169 / 162 ps | 93 / 100 ps | 151 ps / not finished | met where run |
-| offset, mean and 3 sigma, 30 samples | within 3 mV | schematic | -1.37 to +1.92 mV | | | met |
-| power at 16 pF | 5 mW or less | extracted core | 2.28 mW | | | met |
+| skew, worst edge of every driven slice, at 6 / 16 pF | 300 ps or less | extracted core | 197 / 202 ps | 99 / 133 ps | 182 / 225 ps | met |
+| offset, mean and 3 sigma, 30 samples | within 3 mV | schematic | -1.34 to +1.91 mV | | | met |
+| power at 16 pF | 5 mW or less | extracted core | 2.29 mW | | | met |
 | ota_pm | 60 deg or more | schematic | 68.3 deg | 69.2 deg | 65.5 deg | met |
 | model_agreement, logic_bench, logic_reset, flow | | | | | | not built, open |
 
@@ -65,7 +63,7 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 87 ps | 191 ps / 141 ps | met |
+| skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 114 ps | 153 ps / 172 ps | met |
 | slew_step_min / slew_step_max | 120 to 170 ps | extracted | 146 / 158 ps | 124 / 153 ps | 150 / 159 ps | met |
 | slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 167.5 ps | met |
 | slew_range | 2.1 ns or more | extracted | 2.30 ns | 2.15 ns | 2.34 ns | met |
@@ -90,21 +88,16 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 | bias_power | 200 uW or less | schematic | 170 uW | 148 uW | 199 uW | met |
 | vcm_ripple | 1 mV or less | schematic | 0.46 mV | 0.52 mV | 0.47 mV | met |
 | early_flat | within 5 % | schematic | -2.0 % | -1.9 % | -3.6 % | met |
-| early_gain, P - N per 100 ps at 6 pF | 10 mV or more | schematic | 26.2 mV | 17.9 mV | 35.2 mV | met |
-| early_false_skew_edges, 3.2 ns against 2 ns edges | within 20 ps | schematic | -1.8 ps | -1.8 ps | -1.9 ps | met |
-| early_false_skew_step, 0.33 pF C_CAN step at 6 pF | within 30 ps | schematic | 0.9 ps | 10.0 ps | -8.1 ps | met |
-| early_offset, 3 sigma about the mean, 30 samples | within 40 ps | schematic | -28.4 to +27.4 ps | | | met |
+| early_gain, P - N per 100 ps at 6 pF | 10 mV or more | schematic | 26.0 mV | 17.6 mV | 35.4 mV | met |
+| early_false_skew_edges, 3.2 ns against 2 ns edges | within 20 ps | schematic | -2.4 ps | -1.3 ps | -1.5 ps | met |
+| early_false_skew_step, 0.33 pF C_CAN step at 6 pF | within 30 ps | schematic | -0.3 ps | 9.9 ps | -8.0 ps | met |
+| early_offset, 3 sigma about the mean, 30 samples | within 40 ps | schematic | -28.2 to +25.9 ps | | | met |
 
 A midpoint of the slew buffer moves by half a ramp, so a range of 2.1 ns
 or more needs code 0's ramp at least 4.2 ns longer than code 15's; with the
 fastest edge at 1.8 ns and the current-starved ramp rounding off near the
 rails, the slowest edge lands at 6.2 to 6.5 ns. doc/failures.rst lists the
 rows still missed and what was tried.
-
-The slew buffer's rows and the slew servo's were run again with `signoff sim`
-at each corner and swapped pairing after the reference string was lengthened
-from 61 to 62 units (2026-12-20), and their figures above come from those
-runs. The loop was not run again with that change.
 
 ### Landing codes and skew per slice
 
@@ -114,29 +107,32 @@ skew columns give the worst of every driven slice, rising and falling edge
 
 | corner | C_SUB | CCODE | SCODE | skew | reduction |
 |---|---|---|---|---|---|
-| tt | 6 pF | 4 | 11 | -168 ps | 26.4 dB |
-| tt | 10.25 pF | 11 | 10 | -196 ps | 30.8 dB |
-| tt | 16 pF | 22 | 8 | -162 ps | 35.0 dB |
-| ss_cold | 6 pF | 2 | 13 | +93 ps | 36.5 dB |
-| ss_cold | 10.25 pF | 10 | 12 | -131 ps | 28.4 dB |
-| ss_cold | 16 pF | 20 | 10 | -100 ps | 29.3 dB |
-| ff_hot | 6 pF | 5 | 10 | -151 ps | 71.2 dB |
-| ff_hot | 10.25 pF | 14 | 9 | -252 ps | 40.2 dB |
-| ff_hot | 16 pF | not finished in the signoff run | | | |
-| ss_cold, VDD5 5.5 V | 6 pF | 2 | 10 | +87 ps | 36.5 dB |
-| ff_hot, VDD5 4.5 V | 16 pF | 26 | 10 | +191 ps | 34.1 dB |
-| ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 11 | -141 ps | 40.7 dB |
+| tt | 6 pF | 4 | 11 | -197 ps | 26.4 dB |
+| tt | 10.25 pF | 11 | 10 | -229 ps | 30.8 dB |
+| tt | 16 pF | 22 | 8 | -202 ps | 35.0 dB |
+| ss_cold | 6 pF | 2 | 13 | -99 ps | 36.5 dB |
+| ss_cold | 10.25 pF | 10 | 11 | +209 ps | 28.4 dB |
+| ss_cold | 16 pF | 20 | 10 | -133 ps | 29.3 dB |
+| ff_hot | 6 pF | 5 | 10 | -182 ps | 66.8 dB |
+| ff_hot | 10.25 pF | 14 | 8 | +158 ps | 40.1 dB |
+| ff_hot | 16 pF | 27 | 7 | -225 ps | 40.7 dB |
+| tt, ripple | 16 pF | 22 | 7 | +74 ps | 35.0 dB |
+| ss_cold, ripple | 16 pF | 20 | 10 | -220 ps | 29.3 dB |
+| ff_hot, ripple | 16 pF | 27 | 6 | -86 ps | 40.8 dB |
+| ss_cold, VDD5 5.5 V | 6 pF | 2 | 10 | -114 ps | 36.5 dB |
+| ff_hot, VDD5 4.5 V | 16 pF | 26 | 10 | +153 ps | 34.1 dB |
+| ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 11 | -172 ps | 40.7 dB |
 
-The slew code lands between 6 and 13 at every point that finished, so the
-range has at least two steps to spare at each end. At tt every slice's
-midpoint comes 80 to 200 ps before V_SW's: the early trial nulls the charge of V_CP's whole
+The slew code lands between 6 and 13 at every point, so the range has at
+least two steps to spare at each end. At tt every slice's midpoint comes
+before V_SW's, by up to 229 ps: the early trial nulls the charge of V_CP's whole
 edge against V_SW's through its 50 Ohm source and C_SUB, while the skew row
 compares the midpoints at the sources.
 
 R4: at ff_hot with 6 pF, P and N sit on the same side of vcm (about 1.05 V)
 in four of nine trials. In the trial of bit 3 (C_CAN 2 pF too large) both
 fall to 0.11 and 0.13 V, 20 mV apart, and the comparator still decides
-rightly; the loop lands on code 5 with 71 dB. A flip there needs 20 mV of
+rightly; the loop lands on code 5 with 66.8 dB. A flip there needs 20 mV of
 comparator offset at 0.12 V common mode; the comparator testbench decides
 10 mV steps at 0.3 to 1.4 V and at the rails, and the comparator's offset
 under mismatch is not run yet.
@@ -145,9 +141,9 @@ under mismatch is not run yet.
 
 | run | samples | figure | result |
 |---|---|---|---|
-| offset row (schematic) | 30 at tt | pin-referred offset | mean 0.28 mV, sigma 0.55 mV, mean and 3 sigma -1.37 to +1.92 mV (limit 3 mV) |
-| early_offset row (schematic) | 30 at tt | skew-equivalent offset of the early trial | mean -0.5 ps, sigma 9.3 ps, mean and 3 sigma -28.4 to +27.4 ps (limit 40 ps), one trial at zero skew per sample referred by the nominal early gain |
-| `make loop-mismatch` (extracted core) | 5 at tt, 6 and 16 pF | reduction, skew, cal_time | every sample met: reduction 26.36 to 26.43 dB at 6 pF and 34.88 to 35.16 dB at 16 pF, skew 101 to 193 ps, cal_time 11.88 us; codes 4 with slew 10 or 11 at 6 pF, 22 with slew 7 or 8 at 16 pF (2026-12-20, with up to eleven other simulations beside it) |
+| offset row (schematic) | 30 at tt | pin-referred offset | mean 0.29 mV, sigma 0.54 mV, mean and 3 sigma -1.34 to +1.91 mV (limit 3 mV) |
+| early_offset row (schematic) | 30 at tt | skew-equivalent offset of the early trial | mean -1.2 ps, sigma 9.0 ps, mean and 3 sigma -28.2 to +25.9 ps (limit 40 ps), one trial at zero skew per sample referred by the nominal early gain |
+| `make loop-mismatch` (extracted core) | 5 at tt, 6 and 16 pF | reduction, skew, cal_time | every sample met: reduction 26.36 to 26.43 dB at 6 pF and 34.88 to 35.16 dB at 16 pF, skew 101 to 193 ps, cal_time 11.88 us; codes 4 with slew 10 or 11 at 6 pF, 22 with slew 7 or 8 at 16 pF (2026-12-20, with up to eleven other simulations beside it, on the slew buffer before its reference string went from 61 to 62 units) |
 
 ### Crossed corners
 
@@ -158,12 +154,16 @@ high), ff_cold (ff, -40 C, 1.98 V, 5.5 V, res and cap low), ff_low_supplies
 (ff, 125 C, 1.62 V, 4.5 V), ss_high_supplies (ss, -40 C, 1.98 V, 5.5 V),
 ss_passives_low (ss, -40 C, 1.62 V, 4.5 V, res and cap low) and
 ff_passives_high (ff, 125 C, 1.98 V, 5.5 V, res and cap high). The rows that
-miss there stand in signoff/pending under crossed_*:
+miss there stand in signoff/pending under crossed_*. The slew_buffer and
+slew_servo benches were run again at the six crossings after the slew
+buffer's reference string went from 61 to 62 units (`signoff sim
+sweeps/crossed.toml slew_buffer slew_servo`, 2026-12-21), and their figures
+below come from that run:
 
 | bench | what misses a row's limit |
 |---|---|
-| slew_buffer | code 0's edge 6.15 to 6.96 ns everywhere; rise and fall 106 to 119 ps apart at ss_hot, ff_cold, ff_low_supplies and ss_high_supplies; at ss_hot a range of 2.03 ns and a least step of 112 ps; at ff_cold a largest step of 179 ps; power 2.03 to 2.36 mW at ff_cold, ss_high_supplies and ff_passives_high |
-| slew_servo | bias start 2.60 us at ss_hot, 2.07 us at ff_cold and 2.06 us at ss_passives_low (phase margin 69 to 96 deg everywhere) |
+| slew_buffer | code 0's edge 6.06 to 6.86 ns everywhere; rise and fall 102 to 129 ps apart at ss_hot, ff_cold, ff_low_supplies and ss_high_supplies; at ss_hot a range of 1.99 ns and a least step of 109 ps; at ff_cold a largest step of 176 ps; power 2.04 to 2.38 mW at ff_cold, ss_high_supplies and ff_passives_high; the level shifter's delays 45.5 ps apart at ff_low_supplies |
+| slew_servo | bias start 2.60 us at ss_hot, 2.06 us at ff_cold and 2.03 us at ss_passives_low (phase margin 69 to 96 deg everywhere) |
 | bias | power 210 uW at ff_passives_high |
 | delay_line | early-window centre -278 ps at ss_passives_low (pwm_d 1.69 to 1.80 ns everywhere) |
 | early, integrator | at ss_passives_low vcm falls to 0.68 V with the resistors and the sense current to 34 uA: early gain 5.8 mV, false skew of the C_CAN step 31.6 ps |
@@ -197,43 +197,35 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone of the previous commit took 135 minutes on this
-machine's 8 cores (2026-12-20): about 4 minutes for the build, the tests and
-signoff/core.toml, and 131 minutes for the spec check of
-signoff/mote_null.toml. It ended in SIGNOFF FAIL because the loop at ff_hot
-with 16 pF passed its 60-minute time-out; everything else that failed
-stands in signoff/pending. For most of the run three to four other loop
-simulations (the loop-mismatch sweep and the demo) shared the machine, so it
-ran on about two thirds of it; the project's CI of the submission before
-took 79 minutes. Either way this misses the 45 minutes of the budget, and
-the 120-minute limit is near. Wall time of each run in that signoff run,
-with about twelve simulations on 8 cores most of the time:
+`.ci/run` on a clean clone took 66 minutes on this machine's 8 cores
+(2026-12-21, nothing else running): about 4 minutes for the build, the tests
+and signoff/core.toml, and 62.5 minutes for the spec check of
+signoff/mote_null.toml, with 496 minutes of CPU in all. This misses the
+budget of 45 minutes on 8 cores and 200 minutes of CPU; the 120-minute limit
+holds on 8 cores but not on 2. signoff runs eight simulations at a time.
+Wall time of each run in that signoff run:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 15 | 31 to 43, one stopped at 60 | 526 |
-| offset (bisection of 14 steps) | 30 | 4 to 6.4 | 168 |
-| early_offset | 30 | 2.6 to 5.2 | 125 |
-| early (six trials) | 3 | 17 to 22 | 64 |
-| slew_buffer (extracted) | 7 | 6 to 7.2 | 48 |
-| integrator_flat | 3 | 7 to 8 | 23 |
-| delay_line, bias, slew_servo, ota_ac | 13 | up to 2.7 | 17 |
+| loop | 15 | 17 to 23 | 319 |
+| offset (bisection of 7 steps, 9 runs a sample) | 30 | 2 to 2.5 | 71 |
+| early_offset | 30 | about 1 | 32 |
+| slew_buffer (extracted) | 7 | 4 to 5 | 32 |
+| early (six trials) | 3 | 5 | 16 |
+| integrator_flat | 3 | 2 | 7 |
+| delay_line, bias, slew_servo, ota_ac | 13 | up to 1 | 10 |
 
-A loop point simulates 18.7 us. Alone on one core it took about 10 minutes
-on the first circuit's schematic, and 12 to 21 minutes with eight
-simulations on 8 cores in an earlier signoff run of the schematic. On the
-extracted slew buffer it takes about 1.2 times as long: two runs side by side
-at tt with 10.25 pF took 27 minutes (schematic) and 33 minutes (extracted)
-with eleven simulations on 8 cores. The point at ff_hot with 16 pF is the
-exception: it ran past its 60-minute time-out in the signoff run, where the
-other points took 31 to 43 minutes, and run alone afterwards it had not
-finished after 90 minutes of one core; the time goes after 8 us of the
-18.7 us (doc/failures.rst). Its cause is not found yet; the bench's
-time-out is now 120 minutes. doc/failures.rst records what was
-tried for the run time.
+A loop point simulates 18.7 us and takes about 17 minutes of one core (the
+deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
+Half of its time points go to the bias block's clock phases and switched
+capacitors, which CLK drives at 50 MHz, because ngspice holds trtol at 1 for
+the co-simulated logic. The numerical settings that cut them move the smaller
+slices' edges at ff_hot (doc/failures.rst, CI time), so none is used. The
+project's CI of the submission before took 80 minutes.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
-DONE, each less its mean (`make demo`, extracted core, 2026-12-20):
+DONE, each less its mean (`make demo`, extracted core, 2026-12-20, on the
+61-unit reference string of the slew buffer, with the same codes as now):
 
 ![pin before and after calibration at tt, 10.25 pF](doc/pin_tt.png)
 
