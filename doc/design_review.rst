@@ -164,9 +164,9 @@ other block from its schematic).
        5e-14 and 3e-14 in the loop (not kept, the smaller slices' edges
        moved by 18 to 95 ps at ff_hot).
      - CI time and CPU time per bench in the README
-     - Not met. .ci/run on a clean clone took 66 minutes on 8 cores and 496
+     - Not met. .ci/run on a clean clone took 64 minutes on 8 cores and 477
        minutes of CPU (2026-12-21), against 45 and 200. The fifteen loop
-       points take 319 of them at about 17 minutes each, against 15; half
+       points take 292 of them at about 17 minutes each, against 15; half
        of a loop point's time points go to the bias block's clocked
        switches (README, run time; doc/failures.rst, CI time).
    * - R10

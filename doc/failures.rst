@@ -319,8 +319,9 @@ Run time of the early trial
    gain of 25.99 mV per 100 ps (26.21 before), a false skew of -2.38 ps
    from unequal edges (-1.81) and -0.28 ps from the C_CAN step (0.89), so
    the default chgtol is kept for the early trial. integrator_flat read
-   -2.24 % at tt (-1.99 % before) but +1.62 % at ss_cold (-1.85 %), so the
-   integrator testbenches keep chgtol at 1e-16. Starting the trial one period earlier, after
+   -2.24 % at tt (-1.99 % before) but +1.62 % at ss_cold (-1.85 %, and
+   -1.90 % at reltol 1e-5), so the integrator testbenches keep chgtol at
+   1e-16. Starting the trial one period earlier, after
    0.57 us of settling in place of 1.07 us, moved sample 1 by 1.3 ps more
    and saved a quarter of the points; it is not kept.
 
@@ -480,5 +481,7 @@ CI time
    0.25 pF for the offset row in place of twelve over 1 pF, which reads
    samples 1 and 2 at -0.757 and 1.094 mV against -0.688 and 1.069 mV,
    within the 0.17 mV of its last interval, in 9 runs a sample in place of
-   14. The loop point itself still misses 15 minutes.
+   14. ``.ci/run`` on a clean clone then took 64 minutes on 8 cores and
+   477 minutes of CPU (2026-12-21), and the loop point itself still misses
+   15 minutes.
 

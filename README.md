@@ -197,23 +197,23 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone took 66 minutes on this machine's 8 cores
+`.ci/run` on a clean clone took 64 minutes on this machine's 8 cores
 (2026-12-21, nothing else running): about 4 minutes for the build, the tests
-and signoff/core.toml, and 62.5 minutes for the spec check of
-signoff/mote_null.toml, with 496 minutes of CPU in all. This misses the
+and signoff/core.toml, and 60 minutes for the spec check of
+signoff/mote_null.toml, with 477 minutes of CPU in all. This misses the
 budget of 45 minutes on 8 cores and 200 minutes of CPU; the 120-minute limit
 holds on 8 cores but not on 2. signoff runs eight simulations at a time.
 Wall time of each run in that signoff run:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 15 | 17 to 23 | 319 |
-| offset (bisection of 7 steps, 9 runs a sample) | 30 | 2 to 2.5 | 71 |
-| early_offset | 30 | about 1 | 32 |
-| slew_buffer (extracted) | 7 | 4 to 5 | 32 |
-| early (six trials) | 3 | 5 | 16 |
-| integrator_flat | 3 | 2 | 7 |
-| delay_line, bias, slew_servo, ota_ac | 13 | up to 1 | 10 |
+| loop | 15 | 16 to 22 | 292 |
+| offset (bisection of 7 steps, 9 runs a sample) | 30 | 1.6 to 3 | 77 |
+| early_offset | 30 | 0.9 to 1.4 | 34 |
+| slew_buffer (extracted) | 7 | 4 to 5 | 31 |
+| early (six trials) | 3 | 4.6 to 5.2 | 14 |
+| integrator_flat | 3 | 4.4 to 4.8 | 13 |
+| delay_line, bias, slew_servo, ota_ac | 13 | up to 1.4 | 9 |
 
 A loop point simulates 18.7 us and takes about 17 minutes of one core (the
 deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
