@@ -433,7 +433,11 @@ loop at ff_hot with 16 pF
    corner at that C_SUB one after the other, and the stop at 13 us was
    timed with twelve simulations on 8 cores. The point is slower than the
    others by about a fifth, not stalled; the bench's time-out stays at 120
-   minutes.
+   minutes. Still unexplained: ``make demo`` (tt, 10.25 pF, with
+   ripple_mvpp given as 0.0 where the signoff run leaves it at the deck's
+   0) had not finished after 34 minutes of one core when it was stopped
+   (2026-12-21), against 16 to 22 minutes for that point in the signoff
+   run, and the earlier slow runs at ff_hot were given the same 0.0.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
