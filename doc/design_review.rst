@@ -166,9 +166,9 @@ other block from its schematic).
      - CI time and CPU time per bench in the README
      - Not met. .ci/run on a clean clone took 64 minutes on 8 cores and 477
        minutes of CPU (2026-12-21), against 45 and 200. The fifteen loop
-       points take 292 of them at about 17 minutes each, against 15; half
-       of a loop point's time points go to the bias block's clocked
-       switches (README, run time; doc/failures.rst, CI time).
+       points take 292 of them at about 17 minutes each, against 15; over
+       the first 3 us at ff_hot half of the time points went to the bias
+       block's clocked switches (README, run time; doc/failures.rst, CI time).
    * - R10
      - A .meas result keeps seven significant digits, so a difference of two
        absolute times near 26 us is a multiple of 10 ps. skew_ps read the

@@ -217,8 +217,8 @@ Wall time of each run in that signoff run:
 
 A loop point simulates 18.7 us and takes about 17 minutes of one core (the
 deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
-Half of its time points go to the bias block's clock phases and switched
-capacitors, which CLK drives at 50 MHz, because ngspice holds trtol at 1 for
+Over the first 3 us at ff_hot, half of the time points went to the bias
+block's clock phases and switched capacitors, which CLK drives at 50 MHz, because ngspice holds trtol at 1 for
 the co-simulated logic. The numerical settings that cut them move the smaller
 slices' edges at ff_hot (doc/failures.rst, CI time), so none is used. The
 project's CI of the submission before took 80 minutes.
