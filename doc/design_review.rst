@@ -242,8 +242,10 @@ other block from its schematic).
      - cal_time row; run time of each loop point in the README
      - Calibration 11.88 us at every point (row cal_time, 24 periods), met. A
        loop point takes about 10 minutes alone on one core on the first
-       circuit's schematic and 31 to 43 minutes with twelve simulations on 8
-       cores on the extracted core, open against 15 minutes.
+       circuit's schematic, and on the extracted core 16.8 minutes alone and
+       16 to 22 minutes with eight simulations on 8 cores, open against 15
+       minutes. Its time points go to what CLK drives at 50 MHz, mostly the
+       bias block's clocked references (doc/failures.rst, CI time).
    * - R16
      - A model with one midpoint per code misses the 23 ps rise and fall
        difference by about 7 ps, which alone moves model_agreement by 2 to

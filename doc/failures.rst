@@ -489,3 +489,59 @@ CI time
    477 minutes of CPU (2026-12-21), and the loop point itself still misses
    15 minutes.
 
+   Where the points go: over a whole loop at tt with 10.25 pF (131,491
+   points) the count is flat at about 2,950 per 0.5 us from the first CLK
+   edge to the end, calibration and cancelled record alike, and about 300
+   per 0.5 us before CLK starts. The cost is therefore set by what CLK
+   drives at 50 MHz, about 120 points a CLK period, and not by the
+   calibration's own events. Over the first 3 us at ff_hot with 16 pF
+   (the deck of the last signoff run, ``ng_nomodcheck`` set as signoff
+   sets it), the bias block's phases and switches without their C_S took
+   8,855 points and with them 11,323, so about 40 points a period go to the
+   phase generator and 33 to the charge transfers.
+
+   Attempts in this round, none kept:
+
+   - ngspice's device bypass (``.option bypass=1``) took 91 s in place of
+     119 s over those 3 us with the same number of points. Over whole loops
+     at tt it landed on slew code 10 in place of 11 at 6 pF, and moved the
+     skew from 228.8 to 256.8 ps at 10.25 pF and from 202.1 to 230.2 ps at
+     16 pF; at ff_hot with 6 pF from 181.7 to 194.5 ps.
+   - A CLK free of breakpoints (a tanh of a sine) with device bypass
+     landed on slew code 7 in place of 8 at tt with 16 pF.
+   - Phase buffers with 1 um channels, for slower switch edges, took
+     13,254 points in place of 11,323.
+   - The bias block clocked at CLK/4 or CLK/8, a clock the logic can give
+     at no cost in points. An ideal CLK/8 on the bias block alone, its
+     capacitors unchanged, took 62 s in place of 136 s. To keep i_dl and
+     i_slew, C_S must grow by the same factor, and with C_S, C_H and the
+     compensation capacitors scaled together (and the switches, so that
+     each transfer settles as fast as now) the 3 us took 98 s at CLK/4 and
+     74 s at CLK/8. In the bias testbench at tt (scratch variants of the
+     schematic) the currents then ripple at the bias clock: 4.8 and 15 %
+     peak to peak at CLK/4 against 0.9 and 0.7 % at CLK, with margins of 68
+     and 82 deg. A second RC section in each output mirror's gate filter
+     (120 kOhm, 1 pF, 120 kOhm), with C_H and the compensation at twice,
+     brought the ripple to 1.2 and 2.0 % at CLK/4 with margins of 66.5 and
+     69 deg, but i_dl and i_slew then settled 2.43 and 3.07 us after the
+     supply ramp against 2 us, because the filter adds about 1 us. At CLK/8,
+     with C_H and the compensation at four times, the same filter left 3.6
+     and 5.6 %.
+
+   From those 3 us, a loop point with the bias block at CLK/8 is estimated
+   at about 10 minutes of one core, and CI at about 40 minutes. What that needs is a reference
+   whose output is not filtered but held: a coarse current copied from
+   IBIAS, trimmed by the switched-capacitor servo through a sample and
+   hold taken at a fixed phase of the bias clock, so that no ripple reaches
+   the mirrors and start-up does not wait for the servo. A first scratch
+   cut of the delay line's reference at CLK/8 (a pmos from pref for about
+   4.5 uA, a trim pmos of 2 by 8 um driven through a transmission gate
+   closed in the last CLK period of the eight onto 1 pF, C_S of 72 units,
+   the same OTA with its inputs swapped, at tt with ideal phases) held
+   vdr within 4 mV of VDD/6 and gave 8.05 uA, 0.866 of twice C_S VDD/6
+   f_CLK/8, because C_S leaves vdr lower at the end of each transfer than
+   its mean. It settled in 2.54 us after the supply ramp, with 2.7 % of
+   ripple, because the hold still moved by 4 mV and pref by 0.7 mV with
+   the sawtooth at vdr. That is a redesign of both references, and until
+   it is done CI misses 45 minutes.
+

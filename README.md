@@ -220,8 +220,13 @@ deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
 Over the first 3 us at ff_hot, half of the time points went to the bias
 block's clock phases and switched capacitors, which CLK drives at 50 MHz, because ngspice holds trtol at 1 for
 the co-simulated logic. The numerical settings that cut them move the smaller
-slices' edges at ff_hot (doc/failures.rst, CI time), so none is used. The
-project's CI of the submission before took 80 minutes.
+slices' edges at ff_hot (doc/failures.rst, CI time), so none is used.
+Device bypass and a CLK without breakpoints moved the landing codes and the
+skew, and are not used either. Clocking the bias block's references at
+CLK/8 is estimated to bring a loop point to about 10 minutes and CI to about
+40, but it needs both references redesigned so that they hold their output
+between charge transfers, and that is not done yet. The project's CI of the
+submission before took 80 minutes.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
 DONE, each less its mean (`make demo`, extracted core, 2026-12-20, on the
