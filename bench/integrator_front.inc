@@ -18,7 +18,9 @@ VDD5N VDD5N 0 PWL(0 {vdd5*(1-ramp)} 1u {vdd5})
 IBIAS 0 IBIAS 10u
 RBIAS IBIAS 0 20Meg
 CBIAS IBIAS 0 1p
-VCLK clksrc 0 PULSE(0 {vdd} 3n 200p 200p 9.8n 20n)
+* CLK is held low, because the bias block's clocked references feed only the delay
+* line and the slew buffer, which this bench leaves out.
+VCLK clksrc 0 0
 RCLK clksrc CLK 50
 
 * pin network, V_SW rises 4 ns after PWM at 2 V/ns, V_CP is its inverse

@@ -16,7 +16,10 @@ vvss VSS 0 0
 ibias 0 ibias_src 10u
 rbias_out ibias_src 0 20meg
 rbias ibias_src IBIAS 1k
-vclk clk_src 0 pulse(0 {vdd} 3n 200p 200p 9.8n 20n)
+* CLK is held low. The bias block's clocked references feed only the delay line and
+* the slew buffer, which this bench leaves out, and with CLK running the bisection
+* took the same decisions at four times the run time.
+vclk clk_src 0 0
 rclk clk_src CLK 50
 
 * pin: V_SW through C_SUB, and V_CP, its inverse, through C_SUB less the error
