@@ -94,8 +94,8 @@ other block from its schematic).
      - False skew from 3.2 ns against 2 ns edges: -1.8 ps at tt and ss_cold,
        -1.9 ps at ff_hot, worse of 6 and 16 pF (early testbench in the
        signoff run, schematic), met. Early weight of a pulse 9.5 ns into the
-       window against one 1 ns in: -2.0 %, -1.9 % and -3.6 % (integrator_flat
-       testbench), met, from 33 % before the fix.
+       window against one 1 ns in: -1.9 %, -2.0 % and -3.5 % (integrator_flat
+       testbench, CLK held low), met, from 33 % before the fix.
    * - R6
      - P - N is 1.4 to 1.6 times the step rather than 2, so at k = 0.5 the
        pin-referred offset reaches 3.1 to 3.5 mV at 3 sigma.

@@ -437,7 +437,13 @@ loop at ff_hot with 16 pF
    ripple_mvpp given as 0.0 where the signoff run leaves it at the deck's
    0) had not finished after 34 minutes of one core when it was stopped
    (2026-12-21), against 16 to 22 minutes for that point in the signoff
-   run, and the earlier slow runs at ff_hot were given the same 0.0.
+   run, and the earlier slow runs at ff_hot were given the same 0.0. The
+   0.0 itself is not the cause: over the first 3 us at ff_hot with 16 pF
+   the deck took 11,323 time points with and without it. A loop at tt
+   with 6 pF run with device bypass and a CLK without breakpoints was
+   also still running after 35 minutes, when the same settings at 10.25
+   and 16 pF had taken 19 and 20 minutes, so a run can slow down for
+   reasons not found yet.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
@@ -544,4 +550,19 @@ CI time
    ripple, because the hold still moved by 4 mV and pref by 0.7 mV with
    the sawtooth at vdr. That is a redesign of both references, and until
    it is done CI misses 45 minutes.
+
+   Kept in this round: CLK held low in the offset bisection and in the
+   integrator testbenches, which leave out the delay line and the slew
+   buffer, the only loads of the clocked references. The offset row read
+   the same 30 samples (-1.34 to +1.91 mV, every bisection step deciding
+   alike) in a quarter of the time, 40 s a sample in place of 160 s, and
+   early_flat read -1.91, -1.99 and -3.54 % at tt, ss_cold and ff_hot
+   against -1.99, -1.85 and -3.57 % with CLK running, in 55 s in place of
+   4.5 minutes.
+   ``.ci/run`` on a clean clone then took 61 minutes on 8 cores and 459
+   minutes of CPU (2026-12-21). The time saved went mostly into the eighth
+   core beside the second round of loop points, and the two rounds of
+   loop points, 20 to 24.5 minutes each, still set the time. Their decks
+   were unchanged, and they read within 0.2 ps of skew and 0.01 dB of the
+   run before, with the same codes.
 

@@ -87,7 +87,7 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 | slew_current (i_slew against 10 uA times VDD5 / 5 V) | within 3 % | schematic | -0.34 % | | | met |
 | bias_power | 200 uW or less | schematic | 170 uW | 148 uW | 199 uW | met |
 | vcm_ripple | 1 mV or less | schematic | 0.46 mV | 0.52 mV | 0.47 mV | met |
-| early_flat | within 5 % | schematic | -2.0 % | -1.9 % | -3.6 % | met |
+| early_flat | within 5 % | schematic | -1.9 % | -2.0 % | -3.5 % | met |
 | early_gain, P - N per 100 ps at 6 pF | 10 mV or more | schematic | 26.0 mV | 17.6 mV | 35.4 mV | met |
 | early_false_skew_edges, 3.2 ns against 2 ns edges | within 20 ps | schematic | -2.4 ps | -1.3 ps | -1.5 ps | met |
 | early_false_skew_step, 0.33 pF C_CAN step at 6 pF | within 30 ps | schematic | -0.3 ps | 9.9 ps | -8.0 ps | met |
@@ -197,23 +197,23 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone took 64 minutes on this machine's 8 cores
+`.ci/run` on a clean clone took 61 minutes on this machine's 8 cores
 (2026-12-21, nothing else running): about 4 minutes for the build, the tests
-and signoff/core.toml, and 60 minutes for the spec check of
-signoff/mote_null.toml, with 477 minutes of CPU in all. This misses the
+and signoff/core.toml, and 57 minutes for the spec check of
+signoff/mote_null.toml, with 459 minutes of CPU in all. This misses the
 budget of 45 minutes on 8 cores and 200 minutes of CPU; the 120-minute limit
-holds on 8 cores but not on 2. signoff runs eight simulations at a time.
-Wall time of each run in that signoff run:
+holds on 8 cores but not on 2. signoff runs eight simulations at a time,
+loop points first, so the fifteen loop points take two rounds of about 22
+minutes and set the time. Wall time of each run in that signoff run:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 15 | 16 to 22 | 292 |
-| offset (bisection of 7 steps, 9 runs a sample) | 30 | 1.6 to 3 | 77 |
-| early_offset | 30 | 0.9 to 1.4 | 34 |
-| slew_buffer (extracted) | 7 | 4 to 5 | 31 |
-| early (six trials) | 3 | 4.6 to 5.2 | 14 |
-| integrator_flat | 3 | 4.4 to 4.8 | 13 |
-| delay_line, bias, slew_servo, ota_ac | 13 | up to 1.4 | 9 |
+| loop | 15 | 20 to 24.5 | 328 |
+| early_offset | 30 | 1.0 to 1.4 | 37 |
+| slew_buffer (extracted) | 7 | 4.7 to 5.6 | 36 |
+| offset (bisection of 7 steps, 9 runs a sample, CLK held low) | 30 | 0.5 to 0.8 | 20 |
+| early (six trials) | 3 | 5.9 to 6.1 | 18 |
+| delay_line, bias, integrator_flat, slew_servo, ota_ac | 16 | up to 1.8 | 14 |
 
 A loop point simulates 18.7 us and takes about 17 minutes of one core (the
 deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
@@ -225,8 +225,8 @@ Device bypass and a CLK without breakpoints moved the landing codes and the
 skew, and are not used either. Clocking the bias block's references at
 CLK/8 is estimated to bring a loop point to about 10 minutes and CI to about
 40, but it needs both references redesigned so that they hold their output
-between charge transfers, and that is not done yet. The project's CI of the
-submission before took 80 minutes.
+between charge transfers, and that is not done yet. CI took 64 minutes at
+the submission before and 80 minutes at the one before that.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
 DONE, each less its mean (`make demo`, extracted core, 2026-12-20, on the
