@@ -563,6 +563,6 @@ CI time
    minutes of CPU (2026-12-21). The time saved went mostly into the eighth
    core beside the second round of loop points, and the two rounds of
    loop points, 20 to 24.5 minutes each, still set the time. Their decks
-   were unchanged, and they read within 0.2 ps of skew and 0.01 dB of the
+   were unchanged, and they read within 0.2 ps of skew and 0.02 dB of the
    run before, with the same codes.
 
