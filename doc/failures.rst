@@ -575,6 +575,8 @@ CI time
    minutes of CPU (2026-12-21). The time saved went mostly into the eighth
    core beside the second round of loop points, and the two rounds of
    loop points, 20 to 24.5 minutes each, still set the time. Their decks
-   were unchanged, and they read within 0.2 ps of skew and 0.02 dB of the
-   run before, with the same codes.
+   were the same but for the order of the extracted slew buffer's
+   capacitors and the names of some of its inner nodes, which Magic writes
+   differently from one extraction to the next, and they read within 0.2 ps
+   of skew and 0.02 dB of the run before, with the same codes.
 
