@@ -442,8 +442,12 @@ loop at ff_hot with 16 pF
    the deck took 11,323 time points with and without it. A loop at tt
    with 6 pF run with device bypass and a CLK without breakpoints was
    also still running after 35 minutes, when the same settings at 10.25
-   and 16 pF had taken 19 and 20 minutes, so a run can slow down for
-   reasons not found yet.
+   and 16 pF had taken 19 and 20 minutes. ``make demo`` run again alone on
+   the machine (2026-12-21) was stopped after 39 minutes of one core, while
+   the first 8 us of its deck took the usual 50,102 time points and 7.5
+   minutes, with and without the 0.0. So the demo's run slows down later
+   in the calibration or the cancelled record, for a reason not found yet;
+   the same deck in the signoff runs took about 20 minutes.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
