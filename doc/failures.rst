@@ -447,7 +447,8 @@ loop at ff_hot with 16 pF
    the first 8 us of its deck took the usual 50,102 time points and 7.5
    minutes, with and without the 0.0. So the demo's run slows down later
    in the calibration or the cancelled record, for a reason not found yet;
-   the same deck in the signoff runs took about 20 minutes.
+   the signoff runs, whose deck differs only in that value and the logic
+   library's path, took about 20 minutes.
 
 Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
