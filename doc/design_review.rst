@@ -243,7 +243,7 @@ other block from its schematic).
      - Calibration 11.88 us at every point (row cal_time, 24 periods), met. A
        loop point takes about 10 minutes alone on one core on the first
        circuit's schematic, and on the extracted core 16.8 minutes alone and
-       16 to 22 minutes with eight simulations on 8 cores, open against 15
+       16 to 24.5 minutes with eight simulations on 8 cores, open against 15
        minutes. Its time points go to what CLK drives at 50 MHz, mostly the
        bias block's clocked references (doc/failures.rst, CI time).
    * - R16

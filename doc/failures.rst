@@ -514,8 +514,9 @@ CI time
    Attempts in this round, none kept:
 
    - ngspice's device bypass (``.option bypass=1``) took 91 s in place of
-     119 s over those 3 us with the same number of points. Over whole loops
-     at tt it landed on slew code 10 in place of 11 at 6 pF, and moved the
+     119 s over those 3 us with about the same number of points (11,395
+     against 11,323). Over whole loops at tt it landed on slew code 10 in
+     place of 11 at 6 pF, and moved the
      skew from 228.8 to 256.8 ps at 10.25 pF and from 202.1 to 230.2 ps at
      16 pF; at ff_hot with 6 pF from 181.7 to 194.5 ps.
    - A CLK free of breakpoints (a tanh of a sine) with device bypass
@@ -528,8 +529,8 @@ CI time
      i_slew, C_S must grow by the same factor, and with C_S, C_H and the
      compensation capacitors scaled together (and the switches, so that
      each transfer settles as fast as now) the 3 us took 98 s at CLK/4 and
-     74 s at CLK/8. In the bias testbench at tt (scratch variants of the
-     schematic) the currents then ripple at the bias clock: 4.8 and 15 %
+     74 s at CLK/8. In the bias testbench at tt, run on variants of the
+     schematic in scratch decks outside the project, the currents then ripple at the bias clock: 4.8 and 15 %
      peak to peak at CLK/4 against 0.9 and 0.7 % at CLK, with margins of 68
      and 82 deg. A second RC section in each output mirror's gate filter
      (120 kOhm, 1 pF, 120 kOhm), with C_H and the compensation at twice,
@@ -545,8 +546,9 @@ CI time
    a coarse current copied from IBIAS, trimmed by the switched-capacitor
    servo through a sample and hold taken at a fixed phase of the bias
    clock, so that no ripple reaches the mirrors and start-up does not wait
-   for the servo. Scratch cuts of the delay line's reference at CLK/8 were
-   run with ideal phases from the logic (transfer in CLK periods 0 to 2,
+   for the servo. Scratch cuts of the delay line's reference at CLK/8, in
+   standalone decks outside the project that are not kept, were run with
+   ideal phases from the logic (transfer in CLK periods 0 to 2,
    discharge in 4 to 6, hold in 7), C_S of 72 units and the OTA's inputs
    swapped. With a trim pmos of 2 by 8 um beside the coarse source, i_dl
    settled 2.54 us after the supply ramp with 2.7 % ripple; with a trim of

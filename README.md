@@ -202,10 +202,10 @@ machine's 8 cores (2026-12-21, nothing else running): about 4 minutes for
 the build, the tests and signoff/core.toml, and 55 to 57 minutes for the
 spec check of signoff/mote_null.toml, with 459 and 438 minutes of CPU in
 all. This misses the budget of 45 minutes on 8 cores and 200 minutes of
-CPU; the 120-minute limit holds on 8 cores but not on 2. signoff runs eight simulations at a time,
-loop points first, so the fifteen loop points take two rounds of about 22
-minutes and set the time. Wall time of each run in the first of those
-signoff runs:
+CPU; the 120-minute limit holds on 8 cores but not on 2. signoff runs eight
+simulations at a time, loop points first, so the fifteen loop points take
+two rounds of about 22 minutes and set the time. Wall time of each run in
+the first of those runs (clean clone of e1e1c53):
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
