@@ -183,6 +183,35 @@ Level shifter delay moved with VDD5
    resizing XM10 centred it, but the swapped pairings still sit at about
    40 ps.
 
+Slew code short at ss 125 C
+   At ss with the passives high, 125 C, VDD at 1.62 V and VDD5 at 4.5 V
+   the slew search ended on code 15 with 6 pF, and the skew was 414 ps
+   (bit 1's rising edge, b_fix 210 ps; loop, extracted core). V_SW's
+   midpoint there comes 5.42 ns after PWM's, and V_CP's earliest about 5.6
+   ns. Its fixed part, from pwm_d through the level shifter and six
+   g5v0d10v5 inverters to the slice switches' gates, took 2.73 ns there and
+   1.55 ns at ff -40 C with 1.98 and 5.5 V, where the range's late end
+   must reach V_SW's latest midpoint (16 pF). That spread of 1.18 ns, 0.59
+   ns of it in the shifter and the predrive's first stage, took more than
+   half of the code range, while pwm_d itself moves by 40 ps.
+   The predrive (MP0 to MP13) is now three times as wide and the shifter's
+   input buffers twice, with the shifter's cross pair and output pMOS
+   resized to keep its rise and fall together. Code 15's midpoint at ss
+   125 C comes 0.74 ns earlier and code 0's at ff -40 C 0.38 ns earlier
+   (slew_buffer testbench, extracted), so the spread is 0.36 ns smaller.
+   The loop lands on code 13 at ss 125 C with 6 pF and on code 3 at ff
+   -40 C with 16 pF.
+   Three cuts were dropped (``signoff sim ... slew_buffer``). The shifter
+   at twice its widths throughout moved its rise minus fall by 60 ps
+   between 4.5 and 5.5 V at ff_hot (schematic). Slice x and switch drivers
+   1.6 times wider gained 44 ps more but put bit 1 58 ps after b_fix at tt
+   (schematic). A smaller shifter output stage (XM9 5.5 um, XM10 2.8 um)
+   left its rise and fall 41 ps apart at ss_cold (extracted). The falling
+   output waits for nb, which rises slowly through XM7, to reach the
+   threshold of XM9 and XM10, so the shifter's rise minus fall is steep in
+   their ratio: XM10 at 3.2 um in place of 3.0 um moved it by about 130 ps
+   (schematic).
+
 Calibration logic
 -----------------
 

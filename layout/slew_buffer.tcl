@@ -108,20 +108,20 @@ set shared_devices {
     MSS1 nfet_01v8 ns0 di_scode1 ns1 VSS 24 0.15 6
     MSS2 nfet_01v8 ns1 di_scode2 ns2 VSS 12 0.15 3
     MSS3 nfet_01v8 ns2 di_scode3 VSS VSS 6 0.15 1
-    MP0 nfet_g5v0d10v5 na in VSS VSS 1.5 0.5 1
-    MP1 pfet_g5v0d10v5 na in VDD5 VDD5 3.5 0.5 1
-    MP2 nfet_g5v0d10v5 nb inb VSS VSS 1.5 0.5 1
-    MP3 pfet_g5v0d10v5 nb inb VDD5 VDD5 3.5 0.5 1
+    MP0 nfet_g5v0d10v5 na in VSS VSS 4.5 0.5 1
+    MP1 pfet_g5v0d10v5 na in VDD5 VDD5 10.5 0.5 2
+    MP2 nfet_g5v0d10v5 nb inb VSS VSS 4.5 0.5 1
+    MP3 pfet_g5v0d10v5 nb inb VDD5 VDD5 10.5 0.5 2
     MP4 nfet_g5v0d10v5 nb na VSS VSS 0.5 0.5 1
     MP5 pfet_g5v0d10v5 nb na VDD5 VDD5 1 0.5 1
     MP6 nfet_g5v0d10v5 na nb VSS VSS 0.5 0.5 1
     MP7 pfet_g5v0d10v5 na nb VDD5 VDD5 1 0.5 1
-    MP8 nfet_g5v0d10v5 pre1 na VSS VSS 2 0.5 1
-    MP9 pfet_g5v0d10v5 pre1 na VDD5 VDD5 5 0.5 1
-    MP10 nfet_g5v0d10v5 pre2 pre1 VSS VSS 6 0.5 1
-    MP11 pfet_g5v0d10v5 pre2 pre1 VDD5 VDD5 15 0.5 2
-    MP12 nfet_g5v0d10v5 drive pre2 VSS VSS 15 0.5 2
-    MP13 pfet_g5v0d10v5 drive pre2 VDD5 VDD5 45 0.5 4
+    MP8 nfet_g5v0d10v5 pre1 na VSS VSS 6 0.5 1
+    MP9 pfet_g5v0d10v5 pre1 na VDD5 VDD5 15 0.5 2
+    MP10 nfet_g5v0d10v5 pre2 pre1 VSS VSS 16 0.5 2
+    MP11 pfet_g5v0d10v5 pre2 pre1 VDD5 VDD5 40 0.5 4
+    MP12 nfet_g5v0d10v5 drive pre2 VSS VSS 42 0.5 4
+    MP13 pfet_g5v0d10v5 drive pre2 VDD5 VDD5 110 0.5 8
     MK1 nfet_g5v0d10v5 VSS ncas VSS VSS 80 20 4
     MK3 nfet_g5v0d10v5 VSS nbias VSS VSS 80 20 4
     MK2 pfet_g5v0d10v5 VDD5 pbias VDD5 VDD5 80 20 4

@@ -193,20 +193,20 @@ XMEbit0_b enbit0_b di_ccode0 enbit0_m VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5
 XMEbit0_c enbit0_m di_cp_en VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wins at 1.62 V gate drive
 
 * predrive
-XMP0 na in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load on out and outb
-XMP1 na in VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same load on out and outb
-XMP2 nb inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ same load on out and outb
-XMP3 nb inb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=3.5 L=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same load on out and outb
+XMP0 na in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ wide, the predrive is the part of V_CP's delay that moves over corners
+XMP1 na in VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=10.5 L=0.5 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  $ wide, the predrive is the part of V_CP's delay that moves over corners
+XMP2 nb inb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ same load on out and outb
+XMP3 nb inb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=10.5 L=0.5 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16  $ same load on out and outb
 XMP4 nb na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak cross pair aligns na and nb
 XMP5 nb na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak cross pair aligns na and nb
 XMP6 na nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak cross pair aligns na and nb
 XMP7 na nb VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak cross pair aligns na and nb
-XMP8 pre1 na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ fanout about 3
-XMP9 pre1 na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ fanout about 3
-XMP10 pre2 pre1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fanout about 3
-XMP11 pre2 pre1 VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ fanout about 3
-XMP12 drive pre2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=15 L=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ weaker than MP13, a late falling drive delays the rising output to match the falling one
-XMP13 drive pre2 VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=45 L=0.5 nf=4 ad=6.525 as=9.787 pd=46.16 ps=69.24  $ all slice gates
+XMP8 pre1 na VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ fanout about 3
+XMP9 pre1 na VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16  $ fanout about 3
+XMP10 pre2 pre1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ fanout about 3
+XMP11 pre2 pre1 VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ fanout about 3
+XMP12 drive pre2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=42 L=0.5 nf=4 ad=6.09 as=9.135 pd=43.16 ps=64.74  $ weaker than MP13, a late falling drive delays the rising output to match the falling one
+XMP13 drive pre2 VDD5 VDD5 sky130_fd_pr__pfet_g5v0d10v5 W=110 L=0.5 nf=8 ad=15.95 as=19.94 pd=112.3 ps=140.4  $ all slice gates
 
 * Each slice returns channel charge to nbias, pbias and ncas when its sources come out of
 * triode at switch-on. Dummies on its x node take the same charge back on the same edge,
@@ -347,13 +347,13 @@ XCPbit0 pcas bit0x sky130_fd_pr__cap_mim_m3_1 W=3.238 L=3.238  $ 23 fF against t
 
 * wire loads of the drawn layout, from its extraction
 * predrive
-Cw_in in VSS 31f
-Cw_inb inb VSS 29f
-Cw_na na VSS 53f
-Cw_nb nb VSS 25f
-Cw_pre1 pre1 VSS 26f
-Cw_pre2 pre2 VSS 34f
-Cw_drive drive VSS 225f
+Cw_in in VSS 32f
+Cw_inb inb VSS 30f
+Cw_na na VSS 58f
+Cw_nb nb VSS 29f
+Cw_pre1 pre1 VSS 33f
+Cw_pre2 pre2 VSS 50f
+Cw_drive drive VSS 243f
 * bias lines
 Cw_pbias pbias VSS 1206f
 Cw_nbias nbias VSS 1150f
