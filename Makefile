@@ -59,10 +59,11 @@ signoff: cosim layout
 
 test: cosim check signoff
 
+# every at-parameter of the loop's rows is given, so that the run is the one point
 demo: cosim layout
 	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox
 	mkdir -p build/demo
-	signoff sim $(CONFIG) loop --corner tt --at csub_pf=10.25 --at ripple_mvpp=0 --at vdd=1.8 --at vdd5=5.0 --out build/demo/signoff | tee build/demo/loop.log
+	signoff sim $(CONFIG) loop --corner tt --at csub_pf=10.25 --at ripple_mvpp=0 --at vdd=1.8 --at vdd5=5.0 --at temp=27 --out build/demo/signoff | tee build/demo/loop.log
 	tclsh tools/demo_plot.tcl build/demo/signoff doc/pin_tt.png
 
 # sweeps outside CI, recorded in the README

@@ -74,8 +74,12 @@ cscode0 SCODE0 0 1p
 .control
 set num_threads=1
 
-* ngspice keeps trtol at 1 for the co-simulated logic. xtrtol is left unset,
-* because at 7 and at 2 it moved the edges of V_CP by 18 to 29 ps.
+* ngspice lowers trtol to 1 for the whole circuit because of the co-simulated logic,
+* and xtrtol gives the analog devices their own. At 2 the loop at tt with 6, 10.25 and
+* 16 pF and at ss 125 C with 6 pF lands on the same codes as at 1, with every slice's
+* edges within 4.2 ps and the reduction within 0.005 dB, in 0.77 of the time points;
+* at 3, 4 and 7 the edges moved by up to 35 ps (doc/failures.rst, Run time of the loop).
+set xtrtol=2
 
 * DONE comes 24 periods after EN at 4.05 us, and the run ends after one more
 * period and the four measured ones.

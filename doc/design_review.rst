@@ -4,11 +4,12 @@ Design review
 The plan was reviewed before design work began, and a second review of the
 plan added one case (C1). The first circuit was then reviewed with its
 waveforms and figures (R8 to R12), and the revised plan once more (R13 to
-R17). Each finding is listed with the case that fails, its severity, the
-fix, and the test or run that covers it. A status names the run that gives
-its figures and whether they come from the schematic or the extracted core
-(cap_bank and slew_buffer drawn and extracted with wire capacitance, every
-other block from its schematic).
+R17). A case found later in a loop run at a crossed corner is L1. Each
+finding is listed with the case that fails, its severity, the fix, and the
+test or run that covers it. A status names the run that gives its figures
+and whether they come from the schematic or the extracted core (cap_bank
+and slew_buffer drawn and extracted with wire capacitance, every other
+block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +33,13 @@ other block from its schematic).
        MIM corner.
      - slew_buffer testbench (rows slew_step_min, slew_step_max, slew_range
        and their swapped-pairing rows); loop landing codes
-     - Steps 124 to 159 ps and range 2.15 to 2.34 ns at the three corners,
-       2.16 and 2.45 ns with a largest step of 167.5 ps at the swapped
+     - Steps 124 to 159 ps and range 2.16 to 2.35 ns at the three corners,
+       2.17 and 2.46 ns with a largest step of 168.1 ps at the swapped
        pairings (slew_buffer testbench in the signoff run, extracted). The
-       loop lands on slew codes 6 to 13 at every point, none at an end of the
-       range (extracted core). Open: code 0's edge is 6.15 to 6.75 ns
-       against 6 ns (rows slew_edge_slowest, slew_edge_ff_low_vdd5).
+       loop lands on slew codes 3 to 13 at every point, ss at 125 C
+       included, none at an end of the range (extracted core). Open: code
+       0's edge is 6.19 to 6.81 ns against 6 ns (rows slew_edge_slowest,
+       slew_edge_ff_low_vdd5).
    * - R2
      - A 5 % pull-up to pull-down mismatch and the level shifter move one
        edge against the other by up to 190 ps, and the search nulls only
@@ -49,11 +51,11 @@ other block from its schematic).
      - slew_buffer testbench (rows slew_rise_fall,
        slew_rise_fall_ss_high_vdd5, shifter_mismatch,
        shifter_mismatch_swapped); loop prints skew_rise_ps and skew_fall_ps
-     - Rise and fall 15, 51 and 27 ps apart at tt, ss_cold and ff_hot (met),
-       62.6 ps at ss_cold with VDD5 at 5.5 V and 91.6 ps at ff_hot with 4.5 V
+     - Rise and fall 27, 48 and 23 ps apart at tt, ss_cold and ff_hot (met),
+       72.2 ps at ss_cold with VDD5 at 5.5 V and 98.0 ps at ff_hot with 4.5 V
        against 60 ps, open (slew_buffer testbench in the signoff run,
-       extracted). Level shifter mismatch 2.6 to 38.5 ps (schematic), met. In
-       the loop the rising and falling skew of a slice differ by up to 72 ps.
+       extracted). Level shifter mismatch 3.0 to 33.0 ps (schematic), met. In
+       the loop the rising and falling skew of a slice differ by up to 232 ps.
    * - R3
      - The remaining C_CAN step leaks into the early windows, and R_early
        drains vsense within a window.
@@ -117,8 +119,9 @@ other block from its schematic).
        (early_offset row in the signoff run, 30 samples at tt, schematic; one
        trial at zero skew per sample, referred by the nominal early gain),
        met. The loop under mismatch (make loop-mismatch, five samples at tt
-       with 6 and 16 pF, extracted core) lands within one slew step of the
-       nominal codes with 101 to 193 ps of skew.
+       with 6 and 16 pF, extracted core, 2026-12-20, on the slew buffer
+       before its reference string and predrive changed) landed within one
+       slew step of the nominal codes with 101 to 193 ps of skew.
    * - C1
      - The corner table pairs ff only with VDD5 at 5.5 V and ss only with 4.5
        V. With a DAC current fixed by IBIAS, V_CP's ramp scales with VDD5
@@ -130,11 +133,11 @@ other block from its schematic).
      - slew_buffer testbench at ss_cold with VDD5 at 5.5 V and ff_hot with
        4.5 V (range, steps, edges, rise and fall, level shifter); loop skew
        at the same pairings (rows skew_ss_high_vdd5, skew_ff_low_vdd5)
-     - Skew 87 ps at ss_cold with VDD5 at 5.5 V and 6 pF, 191 ps at ff_hot
+     - Skew 123 ps at ss_cold with VDD5 at 5.5 V and 6 pF, 214 ps at ff_hot
        with 4.5 V and 16 pF (rows skew_ss_high_vdd5 and skew_ff_low_vdd5,
-       signoff run, extracted core), met. Slew range 2.20 and 2.49 ns there,
-       met; rise and fall, largest step, slowest edge and power at the
-       pairings are open (see R1 and R2).
+       signoff run, extracted core), met. Slew range 2.17 and 2.46 ns there,
+       met; rise and fall, slowest edge and power at the pairings are open
+       (see R1 and R2).
    * - R8
      - The delay line's pwm_d was 2.69 ns at tt, 3.99 ns at ss_cold and 2.27
        ns at ff_hot, and the early-window centre 5.73, 7.22 and 5.40 ns. The
@@ -216,9 +219,9 @@ other block from its schematic).
        loop landing codes
      - pwm_d moves by +0.10 to +0.12 ns at ss_cold and +0.01 ns at ff_hot
        from tt, in place of +1.30 and -0.42 ns (delay_line testbench,
-       schematic). The loop lands on slew codes 6 to 13 at every corner and
-       supply pairing, two or more steps from each end (signoff run,
-       extracted core). Met.
+       schematic). The loop lands on slew codes 3 to 13 at every corner and
+       supply pairing and at ss 125 C, two or more steps from each end
+       (signoff run, extracted core). Met.
    * - R14
      - The false skew grows 82 to 104 ps per ns of window offset, and a
        centre 0.5 ns from the 11 pF midpoint is 0.875 ns off the 6 pF
@@ -266,3 +269,10 @@ other block from its schematic).
        fault of the block benches, a pwm_d ramp capacitor at twice the unit
        (tests/faults/ramp_doubled.patch), is caught by delay_pwm_d_rise in
        every signoff run.
+   * - L1
+     - ss, 125 C, 1.62 and 4.5 V, 6 pF: the slew search ends on code 15,
+       skew 414 ps.
+     - fails skew
+     - Predrive three times wider, shifter resized.
+     - skew_ss_hot
+     - Code 13, 280.9 ps (extracted core).

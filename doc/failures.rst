@@ -199,8 +199,8 @@ Slew code short at ss 125 C
    resized to keep its rise and fall together. Code 15's midpoint at ss
    125 C comes 0.74 ns earlier and code 0's at ff -40 C 0.38 ns earlier
    (slew_buffer testbench, extracted), so the spread is 0.36 ns smaller.
-   The loop lands on code 13 at ss 125 C with 6 pF and on code 3 at ff
-   -40 C with 16 pF.
+   The loop lands on code 13 at ss 125 C with 6 pF (280.9 ps of skew) and
+   on code 3 at ff -40 C with 16 pF (247.8 ps).
    Three cuts were dropped (``signoff sim ... slew_buffer``). The shifter
    at twice its widths throughout moved its rise minus fall by 60 ps
    between 4.5 and 5.5 V at ff_hot (schematic). Slice x and switch drivers
@@ -367,7 +367,7 @@ Run time of the loop on the extracted slew buffer
 Limits still missed
 -------------------
 
-These rows miss in the signoff run of 2026-12-21 on a clean clone
+These rows miss in the signoff run of 2026-12-22 on a clean clone
 (extracted core) and stand in signoff/pending with their figures. Attempts
 at each are listed, and each stays open until the rest of the
 specification is built.
@@ -414,6 +414,9 @@ slew_edge_slowest and slew_edge_ff_low_vdd5
    midpoint at code 15 came 90 ps after the rising one at ss_cold with 5.5
    V. With the range restored the gain is about 0.25 ns, which brings no
    row in.
+   With the predrive three times as wide (Slew code short at ss 125 C)
+   the figures are 6.44 ns at tt, 6.19 ns at ss_cold, 6.53 ns at ff_hot
+   and 6.81 ns at ff_hot with VDD5 at 4.5 V.
 
 slew_rise_fall_ss_high_vdd5 and slew_rise_fall_ff_low_vdd5
    Rising and falling midpoints are 62.6 ps apart at ss_cold with VDD5 at
@@ -433,9 +436,17 @@ slew_rise_fall_ss_high_vdd5 and slew_rise_fall_ff_low_vdd5
    code 0 and 29 ps before it at code 15 at ff_hot with 4.5 V. A trim of
    either mirror tilts both the same way, and a trim of the switch
    drivers' delay shifts every code alike.
+   With the predrive three times as wide and the level shifter resized
+   (Slew code short at ss 125 C) the figures are 72.2 ps and 98.0 ps, and
+   23 to 48 ps at the three corners (extracted). MP12 shifts rise against
+   fall alike at every code. With the shifter's cross pair at 1.25 um and
+   MP12 at 36 um, ss_cold read 61.8 ps; with the cross pair at 1.2 um,
+   which keeps the shifter's own rise and fall within 33 ps at the swapped
+   pairings, MP12 at 42 um gives 48 ps there, and the pairings, whose worst
+   codes lean the other way, lose about 10 ps.
 
 slew_power_ss_high_vdd5
-   2.37 mW at ss_cold with VDD5 at 5.5 V against 2 mW (extracted), most of
+   2.40 mW at ss_cold with VDD5 at 5.5 V against 2 mW (extracted), most of
    it C_CAN and the slices' load switched at 2 MHz, which goes as VDD5
    squared. No attempt is recorded yet. On the schematic with its wire
    loads (62-unit reference string, code 8) the 428 uA from VDD5 divide
@@ -483,12 +494,13 @@ Crossed corners
    The cases of `make crossed` that miss a row's limit stand in
    signoff/pending under crossed_* and in the README. Beside the slew
    buffer's edges, they are the temperature crossings of the slew
-   buffer's rise and fall (102 to 129 ps with the 62-unit reference
-   string), the slew bias's start at ss 125 C (2.60 us), the level
-   shifter's rise against fall at ff 125 C with both supplies low (45.5
-   ps), the bias power at ff 125 C with the passives high (210 uW), and the
-   front end at ss -40 C with the passives low, where vcm, referred to a
-   resistor, falls to 0.68 V. No attempt at them is recorded yet.
+   buffer's rise and fall (103 to 145 ps with the wider predrive), the
+   slew bias's start at ss 125 C (2.60 us), the bias power at ff 125 C with
+   the passives high (210 uW), and the front end at ss -40 C with the
+   passives low, where vcm, referred to a resistor, falls to 0.68 V. The
+   level shifter's rise against fall at ff 125 C with both supplies low,
+   45.5 ps before its resizing, is 25.1 ps. No attempt at the others is
+   recorded yet.
 
 CI time
    The budget is 15 minutes of one core for a loop point and 45 minutes

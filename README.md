@@ -23,7 +23,7 @@ Reduction in Conducted EMI of LIN Drivers in System Basis Chips", chapter 4.
 ## Results
 
 The figures below come from `signoff run signoff/mote_null.toml` in `.ci/run`
-on a clean clone of the project (2026-12-21, the run that CI repeats), read
+on a clean clone of the project (2026-12-22, the run that CI repeats), read
 from its run folders, and from the runs named under each table. cap_bank and
 slew_buffer are simulated from their drawn layout, extracted with wire capacitance by
 Magic (the **extracted core**); every other block is simulated from its
@@ -36,13 +36,13 @@ is co-simulated from its SystemVerilog. Rows still open are in
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | | | met |
-| function, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | 28.4 dB | 40.1 dB | met |
-| reduction at 6 / 16 pF | 18 dB or more | extracted core | 26.4 / 35.0 dB | 36.5 / 29.3 dB | 66.8 / 40.7 dB | met |
-| ripple_reduction, 16 pF, 100 mVpp on VDD | 15 dB or more | extracted core | 35.0 dB | 29.3 dB | 40.8 dB | met |
+| function, reduction at 10.25 pF | 18 dB or more | extracted core | 30.8 dB | 28.5 dB | 40.1 dB | met |
+| reduction at 6 / 16 pF | 18 dB or more | extracted core | 26.4 / 35.0 dB | 36.5 / 29.4 dB | 64.3 / 40.8 dB | met |
+| ripple_reduction, 16 pF, 100 mVpp on VDD | 15 dB or more | extracted core | 35.0 dB | 29.4 dB | 40.9 dB | met |
 | cal_time at 6 / 16 pF | 30 us or less | extracted core | 11.88 us | 11.88 us | 11.88 us | met |
-| skew, worst edge of every driven slice, at 6 / 16 pF | 300 ps or less | extracted core | 197 / 202 ps | 99 / 133 ps | 182 / 225 ps | met |
+| skew, worst edge of every driven slice, at 6 / 16 pF | 300 ps or less | extracted core | 183 / 231 ps | 185 / 174 ps | 142 / 191 ps | met |
 | offset, mean and 3 sigma, 30 samples | within 3 mV | schematic | -1.34 to +1.91 mV | | | met |
-| power at 16 pF | 5 mW or less | extracted core | 2.29 mW | | | met |
+| power at 16 pF | 5 mW or less | extracted core | 2.23 mW | | | met |
 | ota_pm | 60 deg or more | schematic | 68.3 deg | 69.2 deg | 65.5 deg | met |
 | model_agreement, logic_bench, logic_reset, flow | | | | | | not built, open |
 
@@ -63,21 +63,22 @@ at 5.5 V and ff_hot with VDD5 at 4.5 V.
 
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 114 ps | 153 ps / 172 ps | met |
-| slew_step_min / slew_step_max | 120 to 170 ps | extracted | 146 / 158 ps | 124 / 153 ps | 150 / 159 ps | met |
-| slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 167.5 ps | met |
-| slew_range | 2.1 ns or more | extracted | 2.30 ns | 2.15 ns | 2.34 ns | met |
-| slew_range at the swapped pairings | 2.1 ns or more | extracted | | 2.16 ns | 2.45 ns | met |
-| slew_rise_fall | 60 ps or less | extracted | 14 ps | 49 ps | 27 ps | met |
-| slew_rise_fall at the swapped pairings | 60 ps or less | extracted | | 63.0 ps | 88.0 ps | open |
-| slew_edge_fastest / slew_edge_slowest | 1.5 to 6 ns | extracted | 1.78 / 6.39 ns | 1.79 / 6.15 ns | 1.82 / 6.48 ns | open |
-| slew_edge_ff_low_vdd5 (slowest edge) | 6 ns or less | extracted | | | 6.75 ns | open |
-| shifter_rise / shifter_fall | 1000 ps or less | schematic | 562 / 558 ps | 709 / 718 ps | 532 / 497 ps | met |
-| shifter_mismatch, also swapped | 40 ps or less | schematic | 3.6 ps | 8.8 / 38.5 ps | 35.3 / 2.6 ps | met |
-| slew_power | 2 mW or less | extracted | 1.73 mW | 1.52 mW | 1.96 mW | met |
-| slew_power_ss_high_vdd5 | 2 mW or less | extracted | | 2.38 mW | | open |
-| slew_servo_pm | 60 deg or more | extracted | 88.8 deg | 103.1 deg | 72.3 deg | met |
-| slew_bias_start | 2 us or less | extracted | 1.67 us | 1.80 us | 1.55 us | met |
+| skew at ss_cold 5.5 V, 6 pF / ff_hot 4.5 V, 16 pF / ff_hot 1.62 V and 4.5 V, 16 pF | 300 ps or less | extracted core | | 123 ps | 214 ps / 173 ps | met |
+| skew_ss_hot, ss_cold's process and passives at 125 C, 1.62 V and 4.5 V, 6 pF | 300 ps or less | extracted core | | 281 ps | | met |
+| slew_step_min / slew_step_max | 120 to 170 ps | extracted | 147 / 158 ps | 124 / 153 ps | 151 / 159 ps | met |
+| slew_steps_ff_low_vdd5 (largest step) | 170 ps or less | extracted | | | 168.1 ps | met |
+| slew_range | 2.1 ns or more | extracted | 2.31 ns | 2.16 ns | 2.35 ns | met |
+| slew_range at the swapped pairings | 2.1 ns or more | extracted | | 2.17 ns | 2.46 ns | met |
+| slew_rise_fall | 60 ps or less | extracted | 27 ps | 48 ps | 23 ps | met |
+| slew_rise_fall at the swapped pairings | 60 ps or less | extracted | | 72.2 ps | 98.0 ps | open |
+| slew_edge_fastest / slew_edge_slowest | 1.5 to 6 ns | extracted | 1.78 / 6.44 ns | 1.79 / 6.19 ns | 1.81 / 6.53 ns | open |
+| slew_edge_ff_low_vdd5 (slowest edge) | 6 ns or less | extracted | | | 6.81 ns | open |
+| shifter_rise / shifter_fall | 1000 ps or less | schematic | 508 / 505 ps | 609 / 627 ps | 472 / 456 ps | met |
+| shifter_mismatch, also swapped | 40 ps or less | schematic | 3.0 ps | 18.4 / 33.0 ps | 16.5 / 4.1 ps | met |
+| slew_power | 2 mW or less | extracted | 1.75 mW | 1.54 mW | 1.98 mW | met |
+| slew_power_ss_high_vdd5 | 2 mW or less | extracted | | 2.40 mW | | open |
+| slew_servo_pm | 60 deg or more | extracted | 88.8 deg | 102.8 deg | 72.3 deg | met |
+| slew_bias_start | 2 us or less | extracted | 1.68 us | 1.80 us | 1.54 us | met |
 | slew_islew_headroom | 0.3 V or more | extracted | 0.61 V | 0.53 V | 0.71 V | met |
 | delay_pwm_d_rise / fall | 1.6 to 1.95 ns | schematic | 1.73 / 1.75 ns | 1.84 / 1.86 ns | 1.74 / 1.75 ns | met |
 | early_centre | within 250 ps | schematic | -25 ps | 18 ps | -84 ps | met |
@@ -107,32 +108,42 @@ skew columns give the worst of every driven slice, rising and falling edge
 
 | corner | C_SUB | CCODE | SCODE | skew | reduction |
 |---|---|---|---|---|---|
-| tt | 6 pF | 4 | 11 | -197 ps | 26.4 dB |
-| tt | 10.25 pF | 11 | 10 | -229 ps | 30.8 dB |
-| tt | 16 pF | 22 | 8 | -202 ps | 35.0 dB |
-| ss_cold | 6 pF | 2 | 13 | -99 ps | 36.5 dB |
-| ss_cold | 10.25 pF | 10 | 11 | +209 ps | 28.4 dB |
-| ss_cold | 16 pF | 20 | 10 | -133 ps | 29.3 dB |
-| ff_hot | 6 pF | 5 | 10 | -182 ps | 66.8 dB |
-| ff_hot | 10.25 pF | 14 | 8 | +158 ps | 40.1 dB |
-| ff_hot | 16 pF | 27 | 7 | -225 ps | 40.7 dB |
-| tt, ripple | 16 pF | 22 | 7 | +74 ps | 35.0 dB |
-| ss_cold, ripple | 16 pF | 20 | 10 | -220 ps | 29.3 dB |
-| ff_hot, ripple | 16 pF | 27 | 6 | -86 ps | 40.8 dB |
-| ss_cold, VDD5 5.5 V | 6 pF | 2 | 10 | -114 ps | 36.5 dB |
-| ff_hot, VDD5 4.5 V | 16 pF | 26 | 10 | +153 ps | 34.1 dB |
-| ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 11 | -172 ps | 40.7 dB |
+| tt | 6 pF | 4 | 8 | -183 ps | 26.4 dB |
+| tt | 10.25 pF | 11 | 7 | -223 ps | 30.8 dB |
+| tt | 16 pF | 22 | 5 | -231 ps | 35.0 dB |
+| ss_cold | 6 pF | 2 | 10 | -185 ps | 36.5 dB |
+| ss_cold | 10.25 pF | 10 | 8 | +164 ps | 28.5 dB |
+| ss_cold | 16 pF | 20 | 6 | +174 ps | 29.4 dB |
+| ff_hot | 6 pF | 5 | 7 | -142 ps | 64.3 dB |
+| ff_hot | 10.25 pF | 14 | 6 | -242 ps | 40.1 dB |
+| ff_hot | 16 pF | 27 | 3 | +191 ps | 40.8 dB |
+| tt, ripple | 16 pF | 22 | 4 | -96 ps | 35.0 dB |
+| ss_cold, ripple | 16 pF | 20 | 6 | -126 ps | 29.4 dB |
+| ff_hot, ripple | 16 pF | 27 | 3 | +135 ps | 40.9 dB |
+| ss_cold, VDD5 5.5 V | 6 pF | 2 | 7 | +123 ps | 36.4 dB |
+| ff_hot, VDD5 4.5 V | 16 pF | 27 | 7 | -214 ps | 40.8 dB |
+| ff_hot, 1.62 V and 4.5 V | 16 pF | 27 | 7 | +173 ps | 40.9 dB |
+| ss_cold at 125 C, 1.62 V and 4.5 V | 6 pF | 2 | 13 | -281 ps | 36.5 dB |
 
-The slew code lands between 6 and 13 at every point, so the range has at
-least two steps to spare at each end. At tt every slice's midpoint comes
-before V_SW's, by up to 229 ps: the early trial nulls the charge of V_CP's whole
-edge against V_SW's through its 50 Ohm source and C_SUB, while the skew row
-compares the midpoints at the sources.
+The slew code lands between 3 and 13 at every point, so the range has at
+least two steps to spare at each end. The early end is set by slow devices
+at 125 C with both supplies low, where V_CP's path is slowest and V_SW's
+midpoint earliest, and the late end by fast devices with 16 pF. A loop run
+outside CI at ff -40 C with 1.98 V, 5.5 V and 16 pF, where V_SW's midpoint
+is latest, lands on code 3 with 248 ps of skew and 40.5 dB (2026-12-22,
+`signoff sim signoff/mote_null.toml loop --corner ff_hot --at temp=-40
+--at csub_pf=16 --at ripple_mvpp=0 --at vdd=1.98 --at vdd5=5.5`). At tt
+every slice's midpoint comes before V_SW's, by up to 231 ps: the early trial
+nulls the charge of V_CP's whole edge against V_SW's through its 50 Ohm
+source and C_SUB, while the skew row compares the midpoints at the sources.
+In the loop the other driven slices come up to 221 ps after b_fix, against
+47 ps or less on the slew_buffer testbench with every slice on, so at ss
+125 C the worst edge is b_fix's, 281 ps early.
 
 R4: at ff_hot with 6 pF, P and N sit on the same side of vcm (about 1.05 V)
-in four of nine trials. In the trial of bit 3 (C_CAN 2 pF too large) both
-fall to 0.11 and 0.13 V, 20 mV apart, and the comparator still decides
-rightly; the loop lands on code 5 with 66.8 dB. A flip there needs 20 mV of
+in five of nine trials. In the trial of bit 3 (C_CAN 2 pF too large) they
+fall to 0.13 and 0.11 V, 20 mV apart, and the comparator still decides
+rightly; the loop lands on code 5 with 64.3 dB. A flip there needs 20 mV of
 comparator offset at 0.12 V common mode; the comparator testbench decides
 10 mV steps at 0.3 to 1.4 V and at the rails, and the comparator's offset
 under mismatch is not run yet.
@@ -143,7 +154,7 @@ under mismatch is not run yet.
 |---|---|---|---|
 | offset row (schematic) | 30 at tt | pin-referred offset | mean 0.29 mV, sigma 0.54 mV, mean and 3 sigma -1.34 to +1.91 mV (limit 3 mV) |
 | early_offset row (schematic) | 30 at tt | skew-equivalent offset of the early trial | mean -1.2 ps, sigma 9.0 ps, mean and 3 sigma -28.2 to +25.9 ps (limit 40 ps), one trial at zero skew per sample referred by the nominal early gain |
-| `make loop-mismatch` (extracted core) | 5 at tt, 6 and 16 pF | reduction, skew, cal_time | every sample met: reduction 26.36 to 26.43 dB at 6 pF and 34.88 to 35.16 dB at 16 pF, skew 101 to 193 ps, cal_time 11.88 us; codes 4 with slew 10 or 11 at 6 pF, 22 with slew 7 or 8 at 16 pF (2026-12-20, with up to eleven other simulations beside it, on the slew buffer before its reference string went from 61 to 62 units) |
+| `make loop-mismatch` (extracted core) | 5 at tt, 6 and 16 pF | reduction, skew, cal_time | every sample met: reduction 26.36 to 26.43 dB at 6 pF and 34.88 to 35.16 dB at 16 pF, skew 101 to 193 ps, cal_time 11.88 us; codes 4 with slew 10 or 11 at 6 pF, 22 with slew 7 or 8 at 16 pF (2026-12-20, with up to eleven other simulations beside it, on the slew buffer before its reference string went from 61 to 62 units and before its predrive was widened; not run again since) |
 
 ### Crossed corners
 
@@ -155,15 +166,17 @@ high), ff_cold (ff, -40 C, 1.98 V, 5.5 V, res and cap low), ff_low_supplies
 ss_passives_low (ss, -40 C, 1.62 V, 4.5 V, res and cap low) and
 ff_passives_high (ff, 125 C, 1.98 V, 5.5 V, res and cap high). The rows that
 miss there stand in signoff/pending under crossed_*. The slew_buffer and
-slew_servo benches were run again at the six crossings after the slew
-buffer's reference string went from 61 to 62 units (`signoff sim
-sweeps/crossed.toml slew_buffer slew_servo`, 2026-12-21), and their figures
-below come from that run:
+slew_servo benches were run again at the six crossings after the predrive
+was widened and the level shifter resized (`signoff sim sweeps/crossed.toml
+slew_buffer slew_servo`, 2026-12-22), and their figures below come from
+that run. The loop at ss_hot with 6 pF is the row skew_ss_hot of the
+sign-off, and the loop at ff_cold with 16 pF is given under Landing codes
+and skew per slice.
 
 | bench | what misses a row's limit |
 |---|---|
-| slew_buffer | code 0's edge 6.06 to 6.86 ns everywhere; rise and fall 102 to 129 ps apart at ss_hot, ff_cold, ff_low_supplies and ss_high_supplies; at ss_hot a range of 1.99 ns and a least step of 109 ps; at ff_cold a largest step of 176 ps; power 2.04 to 2.38 mW at ff_cold, ss_high_supplies and ff_passives_high; the level shifter's delays 45.5 ps apart at ff_low_supplies |
-| slew_servo | bias start 2.60 us at ss_hot, 2.06 us at ff_cold and 2.03 us at ss_passives_low (phase margin 69 to 96 deg everywhere) |
+| slew_buffer | code 0's edge 6.10 to 6.92 ns everywhere; rise and fall 103 to 145 ps apart at ss_hot, ff_cold, ff_low_supplies and ss_high_supplies; at ss_hot a range of 1.99 ns and a least step of 109 ps; at ff_cold a largest step of 177 ps; power 2.06 to 2.40 mW at ff_cold, ss_high_supplies and ff_passives_high (the level shifter's delays within 25.1 ps everywhere) |
+| slew_servo | bias start 2.60 us at ss_hot, 2.05 us at ff_cold and 2.03 us at ss_passives_low (phase margin 69 to 96 deg everywhere) |
 | bias | power 210 uW at ff_passives_high |
 | delay_line | early-window centre -278 ps at ss_passives_low (pwm_d 1.69 to 1.80 ns everywhere) |
 | early, integrator | at ss_passives_low vcm falls to 0.68 V with the resistors and the sense current to 34 uA: early gain 5.8 mV, false skew of the C_CAN step 31.6 ps |
@@ -197,27 +210,33 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone took 61 and 59 minutes in two runs on this
-machine's 8 cores (2026-12-21, nothing else running): about 4 minutes for
-the build, the tests and signoff/core.toml, and 55 to 57 minutes for the
-spec check of signoff/mote_null.toml, with 459 and 438 minutes of CPU in
-all. This misses the budget of 45 minutes on 8 cores and 200 minutes of
-CPU; the 120-minute limit holds on 8 cores but not on 2. signoff runs eight
-simulations at a time, loop points first, so the fifteen loop points take
-two rounds of about 22 minutes and set the time. Wall time of each run in
-the first of those runs (clean clone of e1e1c53):
+`.ci/run` on a clean clone took 114 minutes on this machine's 8 cores
+(2026-12-22, nothing else running): about 3 minutes for the build, the tests
+and signoff/core.toml, and 111 minutes for the spec check of
+signoff/mote_null.toml, with about 880 minutes of CPU in all. This misses
+the budget of 45 minutes on 8 cores and 200 minutes of CPU, and it is within
+6 minutes of the 120-minute limit. Every bench ran about twice as long as in
+the clean-clone runs of 2026-12-21 (61 and 59 minutes), those that hold
+neither the level shifter nor the slew buffer as well (early 12.2 to 12.6
+minutes against 5.9 to 6.1), and a loop point at ss 125 C took 34.8 minutes
+here on the slew buffer before its predrive was widened and 33.1 minutes
+after, each beside other simulations, so the machine was slower. signoff
+runs eight simulations at a time, loop points first, so the sixteen loop
+points take two rounds of 35 to 41 minutes and set the time. Wall time of
+each run in that run (clean clone of 73e7712):
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 15 | 20 to 24.5 | 328 |
-| early_offset | 30 | 1.0 to 1.4 | 37 |
-| slew_buffer (extracted) | 7 | 4.7 to 5.6 | 36 |
-| offset (bisection of 7 steps, 9 runs a sample, CLK held low) | 30 | 0.5 to 0.8 | 20 |
-| early (six trials) | 3 | 5.9 to 6.1 | 18 |
-| delay_line, bias, integrator_flat, slew_servo, ota_ac | 16 | up to 1.8 | 14 |
+| loop | 16 | 35.3 to 41.4 | 624 |
+| slew_buffer (extracted) | 7 | 10.6 to 12.6 | 81 |
+| early_offset | 30 | 1.4 to 2.6 | 66 |
+| early (six trials) | 3 | 12.2 to 12.6 | 37 |
+| offset (bisection of 7 steps, 9 runs a sample, CLK held low) | 30 | 1.0 to 1.5 | 35 |
+| delay_line, bias, integrator_flat, slew_servo, ota_ac | 16 | up to 3.0 | 22 |
 
-A loop point simulates 18.7 us and takes about 17 minutes of one core (the
-deck at ff_hot with 16 pF took 16.8 minutes alone), against the budget of 15.
+A loop point simulates 18.7 us and took about 17 minutes of one core on the
+machine of 2026-12-21 (the deck at ff_hot with 16 pF took 16.8 minutes
+alone), against the budget of 15.
 Over the first 3 us at ff_hot, half of the time points went to the bias
 block's clock phases and switched capacitors, which CLK drives at 50 MHz, because ngspice holds trtol at 1 for
 the co-simulated logic. The numerical settings that cut them move the smaller
@@ -226,12 +245,13 @@ Device bypass and a CLK without breakpoints moved the landing codes and the
 skew, and are not used either. Clocking the bias block's references at
 CLK/8 is estimated to bring a loop point to about 10 minutes and CI to about
 40, but it needs both references redesigned so that they hold their output
-between charge transfers, and that is not done yet. CI took 64 minutes at
-the submission before and 80 minutes at the one before that.
+between charge transfers, and that is not done yet. The project's CI took 53
+minutes at the last landing.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
 DONE, each less its mean (`make demo`, extracted core, 2026-12-20, on the
-61-unit reference string of the slew buffer, with the same codes as now):
+slew buffer before its reference string and predrive changed; the loop at
+this point now lands on slew code 7):
 
 ![pin before and after calibration at tt, 10.25 pF](doc/pin_tt.png)
 
