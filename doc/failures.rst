@@ -324,6 +324,17 @@ Run time of the loop
         - 75.44 / 32.244 / 62.66 dB
         - 119.4 / 118.8 / 197.1 ps
 
+   On the circuit with the wider predrive (2026-12-22, scratch decks of the
+   clean-clone signoff run of 73e7712, each with ``set xtrtol`` added),
+   against trtol 1: xtrtol 2 landed on the same codes at tt with 6, 10.25
+   and 16 pF and at ss 125 C with 6 pF, with every slice's edges within 4.2
+   ps (worst skew 185.6, 226.3, 234.2 and 277.7 ps against 183.2, 222.6,
+   230.8 and 280.9 ps), the reduction within 0.005 dB and 102,000 time
+   points against 132,090 at tt with 10.25 pF; xtrtol 3, 4 and 7 kept the
+   codes at tt but moved the falling edges by up to 35, 24 and 27 ps.
+   xtrtol 2 is kept for the loop. A loop point at tt with 10.25 pF took
+   29 minutes of one core alone at trtol 1 that day.
+
 Run time of the early trial
    One early trial (2.33 us, tolerances tightened for the few fC that the
    integrators hold) takes about 50,000 time points, 118 s of one core with
