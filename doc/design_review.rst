@@ -4,12 +4,12 @@ Design review
 The plan was reviewed before design work began, and a second review of the
 plan added one case (C1). The first circuit was then reviewed with its
 waveforms and figures (R8 to R12), and the revised plan once more (R13 to
-R17). A case found later in a loop run at a crossed corner is L1. Each
-finding is listed with the case that fails, its severity, the fix, and the
-test or run that covers it. A status names the run that gives its figures
-and whether they come from the schematic or the extracted core (cap_bank
-and slew_buffer drawn and extracted with wire capacitance, every other
-block from its schematic).
+R17). A case found later in a loop run at a crossed corner is L1, and one
+in the documents is D1. Each finding is listed with the case that fails,
+its severity, the fix, and the test or run that covers it. A status names
+the run that gives its figures and whether they come from the schematic or
+the extracted core (cap_bank and slew_buffer drawn and extracted with wire
+capacitance, every other block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +276,11 @@ block from its schematic).
      - Predrive three times wider, shifter resized.
      - skew_ss_hot
      - Code 13, 280.9 ps (extracted core).
+   * - D1
+     - V_SW's timing and the skew row's node were not stated; read
+       otherwise, the skew row seems missed.
+     - misleads a user
+     - The README states both.
+     - README, Results
+     - Edges start 4 ns after PWM's midpoint; skew read at the C_SUB
+       terminal.

@@ -31,6 +31,16 @@ schematic with junction areas and estimated wire loads. The calibration logic
 is co-simulated from its SystemVerilog. Rows still open are in
 `signoff/pending`.
 
+In the loop testbench V_SW is a 0 to VDD5 trapezoid with 2 V/ns edges, each
+starting 4 ns after PWM's midpoint, driven through 50 Ohm into C_SUB. The
+skew rows read V_SW's midpoint at the C_SUB terminal, behind the 50 Ohm,
+and V_CP's at the output of each driven slice of the slew buffer. A V_SW
+whose midpoint, rather than its edge's start, comes 4 ns after PWM's
+midpoint is earlier than the slew code reaches at slow transistors with res
+and cap high, 125 C, both supplies low and 6 pF: there the search ends on
+its last code and the skew row is missed (a loop run outside CI with the
+testbench's V_SW moved so, 2026-12-22).
+
 ### Rows of the specification
 
 | row | limit | netlist | tt | ss_cold | ff_hot | status |
@@ -131,14 +141,14 @@ at 125 C with both supplies low, where V_CP's path is slowest and V_SW's
 midpoint earliest, and the late end by fast devices with 16 pF. A loop run
 outside CI at ff -40 C with 1.98 V, 5.5 V and 16 pF, where V_SW's midpoint
 is latest, lands on code 3 with 248 ps of skew and 40.5 dB (2026-12-22,
-`signoff sim signoff/mote_null.toml loop --corner ff_hot --at temp=-40
---at csub_pf=16 --at ripple_mvpp=0 --at vdd=1.98 --at vdd5=5.5`). At tt
-every slice's midpoint comes before V_SW's, by up to 231 ps: the early trial
+`signoff sim signoff/mote_null.toml loop --corner ff_hot --at temp=-40 --at
+csub_pf=16 --at ripple_mvpp=0 --at vdd=1.98 --at vdd5=5.5`). At tt every
+slice's midpoint comes before V_SW's, by up to 231 ps: the early trial
 nulls the charge of V_CP's whole edge against V_SW's through its 50 Ohm
-source and C_SUB, while the skew row compares the midpoints at the sources.
-In the loop the other driven slices come up to 221 ps after b_fix, against
-47 ps or less on the slew_buffer testbench with every slice on, so at ss
-125 C the worst edge is b_fix's, 281 ps early.
+source and C_SUB, while the skew row compares V_CP's midpoint with V_SW's
+at the C_SUB terminal. In the loop the other driven slices come up to 221
+ps after b_fix, against 47 ps or less on the slew_buffer testbench with
+every slice on, so at ss 125 C the worst edge is b_fix's, 281 ps early.
 
 R4: at ff_hot with 6 pF, P and N sit on the same side of vcm (about 1.05 V)
 in five of nine trials. In the trial of bit 3 (C_CAN 2 pF too large) they
