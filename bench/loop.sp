@@ -77,8 +77,10 @@ set num_threads=1
 * ngspice lowers trtol to 1 for the whole circuit because of the co-simulated logic,
 * and xtrtol gives the analog devices their own. At 2 the loop at tt with 6, 10.25 and
 * 16 pF and at ss 125 C with 6 pF lands on the same codes as at 1, with every slice's
-* edges within 4.2 ps and the reduction within 0.005 dB, in 0.77 of the time points;
-* at 3, 4 and 7 the edges moved by up to 35 ps (doc/failures.rst, Run time of the loop).
+* edges within 4.2 ps and the reduction within 0.005 dB, in 0.77 of the time points,
+* and it keeps every signoff point's codes, but moves the worst skew by up to 23 ps at
+* ss_cold; at 3, 4 and 7 the edges moved by up to 35 ps at tt (doc/failures.rst, Run
+* time of the loop).
 set xtrtol=2
 
 * DONE comes 24 periods after EN at 4.05 us, and the run ends after one more

@@ -55,7 +55,8 @@ capacitance, every other block from its schematic).
        72.2 ps at ss_cold with VDD5 at 5.5 V and 98.0 ps at ff_hot with 4.5 V
        against 60 ps, open (slew_buffer testbench in the signoff run,
        extracted). Level shifter mismatch 3.0 to 33.0 ps (schematic), met. In
-       the loop the rising and falling skew of a slice differ by up to 232 ps.
+       the loop the rising and falling skew of a slice differ by up to 126
+       ps (signoff run on a clean clone of f3e3527, extracted core).
    * - R3
      - The remaining C_CAN step leaks into the early windows, and R_early
        drains vsense within a window.
@@ -66,8 +67,8 @@ capacitance, every other block from its schematic).
        early windows are centred on V_SW's midpoint at every corner (R14).
      - early testbench, false skew from a 0.33 pF C_CAN step with 6 pF (row
        early_false_skew_step, 30 ps or less)
-     - False skew from the 0.33 pF step: 0.9 ps at tt, 10.0 ps at ss_cold and
-       -8.1 ps at ff_hot (early testbench in the signoff run, schematic),
+     - False skew from the 0.33 pF step: -0.3 ps at tt, 9.9 ps at ss_cold and
+       -8.0 ps at ff_hot (early testbench in the signoff run, schematic),
        met; 31.6 ps at ss -40 C with the passives low (make crossed), listed.
    * - R4
      - With one reset per bit, P and N both fall at ss_cold with 6 pF, N
@@ -75,10 +76,11 @@ capacitance, every other block from its schematic).
      - fails reduction
      - The per-edge release of R3.
      - loop prints both integrator outputs at every strobe
-     - At ff_hot with 6 pF (signoff run, extracted core) P and N sit on the
-       same side of vcm in four of nine trials. In the trial of bit 3, with
-       C_CAN 2 pF too large, both fall to 0.11 and 0.13 V, 20 mV apart; the
-       comparator decides it rightly and the loop lands on code 5 with 66.8 dB.
+     - At ff_hot with 6 pF (signoff run on a clean clone of f3e3527,
+       extracted core) P and N sit on the same side of vcm in five of nine
+       trials. In the trial of bit 3, with C_CAN 2 pF too large, both fall
+       to 0.11 and 0.13 V, 20 mV apart; the comparator decides it rightly
+       and the loop lands on code 5 with 63.3 dB.
        A flip there needs 20 mV of comparator offset at 0.12 V common mode,
        beyond what the comparator testbench decides (10 mV from 0.3 to 1.4 V
        and at the rails); the comparator's mismatch run is not made, so this
@@ -93,9 +95,9 @@ capacitance, every other block from its schematic).
        node that R_long (112 kOhm) and R_early feed, flattens the weight.
      - early testbench (rows early_false_skew_edges, 20 ps or less, and
        early_gain); integrator_flat testbench (row early_flat, within 5 %)
-     - False skew from 3.2 ns against 2 ns edges: -1.8 ps at tt and ss_cold,
-       -1.9 ps at ff_hot, worse of 6 and 16 pF (early testbench in the
-       signoff run, schematic), met. Early weight of a pulse 9.5 ns into the
+     - False skew from 3.2 ns against 2 ns edges: -2.4 ps at tt, -1.3 ps at
+       ss_cold, -1.5 ps at ff_hot, worse of 6 and 16 pF (early testbench in
+       the signoff run, schematic), met. Early weight of a pulse 9.5 ns into the
        window against one 1 ns in: -1.9 %, -2.0 % and -3.5 % (integrator_flat
        testbench, CLK held low), met, from 33 % before the fix.
    * - R6
@@ -115,7 +117,7 @@ capacitance, every other block from its schematic).
      - A 40 ps line in the skew budget, met by the auto-zero of R6.
      - early_offset testbench over 30 mismatch samples at tt (row
        early_offset, 3 sigma within 40 ps)
-     - Mean and 3 sigma -28.4 to +27.4 ps against 40 ps, sigma 9.3 ps
+     - Mean and 3 sigma -28.2 to +25.9 ps against 40 ps, sigma 9.0 ps
        (early_offset row in the signoff run, 30 samples at tt, schematic; one
        trial at zero skew per sample, referred by the nominal early gain),
        met. The loop under mismatch (make loop-mismatch, five samples at tt
@@ -154,24 +156,27 @@ capacitance, every other block from its schematic).
        -84 ps from V_SW's 6 pF midpoint at tt, ss_cold and ff_hot, +244 ps at
        ff_hot with 1.62 V and 4.5 V (delay_line testbench in the signoff run
        and make crossed, schematic), met. At ss -40 C with the passives low
-       the centre is -278 ps, listed. The skew at ss_cold is 93 to 131 ps in
+       the centre is -278 ps, listed. The skew at ss_cold is 142 to 203 ps in
        the loop (was 870 to 1220 ps).
    * - R9
      - A loop point took 42 minutes of one core and CI 102 to 113 minutes on
        8 cores.
      - fails CI's 45-minute budget
-     - A shorter run and calibration (kept); xtrtol 7 and 2 (not kept, they
-       moved V_CP's edges by up to 29 ps); one early trial per mismatch
-       sample; chgtol at its default in the early trial and a
+     - A shorter run and calibration (kept); xtrtol 7 (not kept, it moved
+       V_CP's edges by up to 19 ps); xtrtol 2 (kept on the circuit with the
+       wider predrive, same codes, worst skew within 23 ps of trtol 1; on
+       the first circuit it moved edges by up to 29 ps); one early trial
+       per mismatch sample; chgtol at its default in the early trial and a
        bisection of seven steps for the offset row (kept); chgtol of 1e-13,
        5e-14 and 3e-14 in the loop (not kept, the smaller slices' edges
        moved by 18 to 95 ps at ff_hot).
      - CI time and CPU time per bench in the README
-     - Not met. .ci/run on a clean clone took 64 minutes on 8 cores and 477
-       minutes of CPU (2026-12-21), against 45 and 200. The fifteen loop
-       points take 292 of them at about 17 minutes each, against 15; over
-       the first 3 us at ff_hot half of the time points went to the bias
-       block's clocked switches (README, run time; doc/failures.rst, CI time).
+     - Met in one run, not on every day. .ci/run on a clean clone of
+       f3e3527 took 31 minutes on 8 cores and 221 minutes of CPU
+       (2026-12-22), against 45 and 200, with loop points of 7.6 to 9.8
+       minutes; the landing CI of the same code took 86 minutes. Half of a
+       loop's time points go to the bias block's clocked switches (README,
+       run time; doc/failures.rst, CI time).
    * - R10
      - A .meas result keeps seven significant digits, so a difference of two
        absolute times near 26 us is a multiple of 10 ps. skew_ps read the
@@ -194,7 +199,7 @@ capacitance, every other block from its schematic).
      - near the skew limit at a crossed corner
      - A row of the project's own.
      - row skew_ff_low_supplies (loop at that crossing)
-     - 172 ps with slew code 11 at ff_hot with 1.62 V and 4.5 V, 16 pF (row
+     - 160 ps with slew code 7 at ff_hot with 1.62 V and 4.5 V, 16 pF (row
        skew_ff_low_supplies, signoff run, extracted core), met.
    * - R12
      - At 40 % duty the disabled spectrum has nulls at the 5th and 10th
@@ -243,12 +248,14 @@ capacitance, every other block from its schematic).
        windows and two of early windows per trial. EN at 4.05 us and four-
        period records.
      - cal_time row; run time of each loop point in the README
-     - Calibration 11.88 us at every point (row cal_time, 24 periods), met. A
-       loop point takes about 10 minutes alone on one core on the first
-       circuit's schematic, and on the extracted core 16.8 minutes alone and
-       16 to 24.5 minutes with eight simulations on 8 cores, open against 15
-       minutes. Its time points go to what CLK drives at 50 MHz, mostly the
-       bias block's clocked references (doc/failures.rst, CI time).
+     - Calibration 11.88 us at every point (row cal_time, 24 periods), met.
+       A loop point takes about 10 minutes alone on one core on the first
+       circuit's schematic, and on the extracted core 7.6 to 9.8 minutes
+       with eight or nine simulations on 8 cores at xtrtol 2 (clean clone
+       of f3e3527, 2026-12-22), but 29 minutes alone at trtol 1 earlier
+       that day, so it meets 15 minutes only when the machine is fast. Its
+       time points go to what CLK drives at 50 MHz, mostly the bias block's
+       clocked references (doc/failures.rst, CI time).
    * - R16
      - A model with one midpoint per code misses the 23 ps rise and fall
        difference by about 7 ps, which alone moves model_agreement by 2 to
@@ -275,7 +282,7 @@ capacitance, every other block from its schematic).
      - fails skew
      - Predrive three times wider, shifter resized.
      - skew_ss_hot
-     - Code 13, 280.9 ps (extracted core).
+     - Code 13, 277.6 ps (extracted core).
    * - D1
      - V_SW's timing and the skew row's node were not stated; read
        otherwise, the skew row seems missed.

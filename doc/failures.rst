@@ -200,7 +200,8 @@ Slew code short at ss 125 C
    125 C comes 0.74 ns earlier and code 0's at ff -40 C 0.38 ns earlier
    (slew_buffer testbench, extracted), so the spread is 0.36 ns smaller.
    The loop lands on code 13 at ss 125 C with 6 pF (280.9 ps of skew) and
-   on code 3 at ff -40 C with 16 pF (247.8 ps).
+   on code 3 at ff -40 C with 16 pF (247.8 ps), with the loop deck at
+   trtol 1; at xtrtol 2 the point at ss 125 C reads 277.6 ps.
    Three cuts were dropped (``signoff sim ... slew_buffer``). The shifter
    at twice its widths throughout moved its rise minus fall by 60 ps
    between 4.5 and 5.5 V at ff_hot (schematic). Slice x and switch drivers
@@ -334,6 +335,19 @@ Run time of the loop
    codes at tt but moved the falling edges by up to 35, 24 and 27 ps.
    xtrtol 2 is kept for the loop. A loop point at tt with 10.25 pF took
    29 minutes of one core alone at trtol 1 that day.
+
+   Away from tt the edges move further. The clean-clone signoff run of
+   f3e3527 (xtrtol 2) landed all sixteen loop points on the codes of the
+   run of 73e7712 (trtol 1), but the worst skew moved by 1 to 4 ps at tt
+   and at ss 125 C, 6 to 14 ps at ff_hot and the swapped pairings and 18
+   to 23 ps at ss_cold: 203, 142 and 151 ps with 6, 10.25 and 16 pF
+   against 185, 164 and 174 ps. A scratch run of the ss_cold 16 pF point
+   at trtol 1 read 174.4 ps (b2's falling edge) and one at xtrtol 2
+   151.1 ps, against 151.3 ps in the signoff run, so the difference is
+   the setting's and not the run's; b_fix's falling edge moved from
+   +16.9 to -8.7 ps, and the reduction by 0.008 dB. Which of the two is
+   nearer the converged waveform is not known yet.
+   The worst skew of any point, 278 ps at ss 125 C, moved by 3 ps.
 
 Run time of the early trial
    One early trial (2.33 us, tolerances tightened for the few fC that the
@@ -620,7 +634,7 @@ CI time
    works near 0.2 V, where its nmos mirror leaves saturation. Still to do:
    start-up at ff_hot, that offset, the slew buffer's reference, the
    logic's phases and the bias testbench's rows for both references. Until
-   then CI misses 45 minutes.
+   then CI misses 45 minutes on a slow day.
 
    Kept in this round: CLK held low in the offset bisection and in the
    integrator testbenches, which leave out the delay line and the slew
@@ -639,3 +653,12 @@ CI time
    differently from one extraction to the next, and they read within 0.2 ps
    of skew and 0.02 dB of the run before, with the same codes.
 
+   With the loop deck at xtrtol 2 (Run time of the loop), ``.ci/run`` on
+   a clean clone of f3e3527 took 31 minutes on 8 cores and 221 minutes of
+   CPU (2026-12-22, evening), with loop points of 7.6 to 9.8 minutes and
+   one loop simulation outside CI beside it. The same code took 86
+   minutes at the CI of its landing and 84.5 minutes on a clean clone of
+   8956c77 that morning, and at trtol 1 a clean clone took 114 minutes
+   that day. The machine's speed changes by a factor of about three from
+   run to run, so CI meets 45 minutes on a fast day only and 200 minutes
+   of CPU on none yet; the bias references at CLK/8 remain the lever.
