@@ -346,7 +346,9 @@ Run time of the loop
    151.1 ps, against 151.3 ps in the signoff run, so the difference is
    the setting's and not the run's; b_fix's falling edge moved from
    +16.9 to -8.7 ps, and the reduction by 0.008 dB. Which of the two is
-   nearer the converged waveform is not known yet.
+   nearer the converged waveform is not known yet: a reference run of
+   that point at trtol 1 with reltol 1e-4 had not finished at signoff's
+   120-minute time-out (2026-12-22, beside the CI runs).
    The worst skew of any point, 278 ps at ss 125 C, moved by 3 ps.
 
 Run time of the early trial
@@ -653,12 +655,14 @@ CI time
    differently from one extraction to the next, and they read within 0.2 ps
    of skew and 0.02 dB of the run before, with the same codes.
 
-   With the loop deck at xtrtol 2 (Run time of the loop), ``.ci/run`` on
-   a clean clone of f3e3527 took 31 minutes on 8 cores and 221 minutes of
-   CPU (2026-12-22, evening), with loop points of 7.6 to 9.8 minutes and
-   one loop simulation outside CI beside it. The same code took 86
-   minutes at the CI of its landing and 84.5 minutes on a clean clone of
-   8956c77 that morning, and at trtol 1 a clean clone took 114 minutes
-   that day. The machine's speed changes by a factor of about three from
-   run to run, so CI meets 45 minutes on a fast day only and 200 minutes
-   of CPU on none yet; the bias references at CLK/8 remain the lever.
+   With the loop deck at xtrtol 2 (Run time of the loop), ``.ci/run`` on a
+   clean clone of f3e3527 took 31 minutes on 8 cores and 221 minutes of CPU
+   (2026-12-22, evening), with loop points of 7.6 to 9.8 minutes and one
+   loop simulation outside CI beside it. The same code took 86 minutes at
+   the CI of its landing and 84.5 minutes on a clean clone of 8956c77 that
+   morning, and at trtol 1 a clean clone took 114 minutes that day. A
+   clean clone of 83ebff3, the same but for a comment and documents, took
+   45.3 minutes and 302 minutes of CPU that evening with one outside
+   simulation beside it. The machine's speed changes by a factor of about three from
+   run to run, so CI meets 45 minutes on a fast day only and 200 minutes of
+   CPU on none yet; the bias references at CLK/8 remain the lever.

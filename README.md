@@ -227,14 +227,17 @@ cores (2026-12-22, with one loop simulation outside CI beside it for most
 of the run): about 3 minutes for the build, the tests and
 signoff/core.toml, and 28 minutes for the spec check of
 signoff/mote_null.toml, with 221 minutes of CPU in all. That meets the
-budget of 45 minutes on 8 cores and misses the 200 minutes of CPU. The
-same code is not always that fast here: the project's CI of its landing
-took 86 minutes, and a clean clone of 8956c77, which differs from it in
-documents only, 84.5 minutes earlier the same day. With the loop deck at
-trtol 1 a clean clone took 114 minutes that day (73e7712), and 61 and 59
-minutes on 2026-12-21. signoff runs eight simulations at a time, loop points
-first, so the sixteen loop points take two rounds and set the time. Wall
-time of each run in the 31-minute run:
+budget of 45 minutes on 8 cores and misses the 200 minutes of CPU. The same
+code is not always that fast here: the project's CI of its landing took 86
+minutes, and a clean clone of 8956c77, which differs from it in documents
+only, 84.5 minutes earlier the same day. With the loop deck at trtol 1 a
+clean clone took 114 minutes that day (73e7712), and 61 and 59 minutes on
+2026-12-21. A clean clone of 83ebff3, which differs from f3e3527 in a
+comment and documents, then took 45.3 minutes and 302 minutes of CPU, with
+the same outside simulation beside it throughout, and read every figure
+within 0.7 ps and 0.006 dB of the 31-minute run. signoff runs eight
+simulations at a time, loop points first, so the sixteen loop points take
+two rounds and set the time. Wall time of each run in the 31-minute run:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
