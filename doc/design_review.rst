@@ -171,13 +171,13 @@ capacitance, every other block from its schematic).
        5e-14 and 3e-14 in the loop (not kept, the smaller slices' edges
        moved by 18 to 95 ps at ff_hot).
      - CI time and CPU time per bench in the README
-     - Wall time met in one run, not on every day; CPU time not met.
-       .ci/run on a clean clone of f3e3527 took 31 minutes on 8 cores and
-       221 minutes of CPU (2026-12-22), against 45 and 200, with loop
-       points of 7.6 to 9.8 minutes; the landing CI of the same code took
-       86 minutes and a clean clone of 83ebff3 (a comment and documents
-       apart) 45.3. Half of a loop's time points go to the bias block's
-       clocked switches (README, run time; doc/failures.rst, CI time).
+     - Wall time met in two runs, not on every day; CPU time not met.
+       .ci/run on a clean clone of 6136e11 took 32 minutes on 8 cores and
+       235 minutes of CPU with nothing else running (2026-12-22), against
+       45 and 200, with loop points of 8.7 to 10.3 minutes, and one of
+       f3e3527 31 minutes; the landing CI of the same code took 86 minutes.
+       Half of a loop's time points go to the bias block's clocked switches
+       (README, run time; doc/failures.rst, CI time).
    * - R10
      - A .meas result keeps seven significant digits, so a difference of two
        absolute times near 26 us is a multiple of 10 ps. skew_ps read the

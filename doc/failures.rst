@@ -660,9 +660,11 @@ CI time
    (2026-12-22, evening), with loop points of 7.6 to 9.8 minutes and one
    loop simulation outside CI beside it. The same code took 86 minutes at
    the CI of its landing and 84.5 minutes on a clean clone of 8956c77 that
-   morning, and at trtol 1 a clean clone took 114 minutes that day. A
-   clean clone of 83ebff3, the same but for a comment and documents, took
-   45.3 minutes and 302 minutes of CPU that evening with one outside
-   simulation beside it. The machine's speed changes by a factor of about three from
-   run to run, so CI meets 45 minutes on a fast day only and 200 minutes of
-   CPU on none yet; the bias references at CLK/8 remain the lever.
+   morning, and at trtol 1 a clean clone took 114 minutes that day. A clean
+   clone of 83ebff3, the same but for a comment and documents, took 45.3
+   minutes and 302 minutes of CPU that evening with one outside simulation
+   beside it, and a clean clone of 6136e11 32 minutes and 235 minutes of
+   CPU with nothing else running. The machine's speed changes by a factor
+   of about three from run to run, so CI meets 45 minutes on a fast day
+   only and 200 minutes of CPU on none yet; the bias references at CLK/8
+   remain the lever.

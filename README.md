@@ -39,8 +39,10 @@ and V_CP's at the output of each driven slice of the slew buffer. A V_SW
 whose midpoint, rather than its edge's start, comes 4 ns after PWM's
 midpoint is earlier than the slew code reaches at slow transistors with res
 and cap high, 125 C, both supplies low and 6 pF: there the search ends on
-its last code and the skew row is missed (a loop run outside CI with the
-testbench's V_SW moved so, 2026-12-22).
+its last code and the skew row is missed (a loop run outside CI on
+2026-12-22 with t_sw set to t_pwm + 4.1n - vdd5*0.25n in bench/loop.sp,
+`signoff sim signoff/mote_null.toml loop --corner ss_cold --at csub_pf=6
+--at temp=125 --at vdd=1.62 --at vdd5=4.5 --at ripple_mvpp=0`).
 
 ### Rows of the specification
 
@@ -222,54 +224,55 @@ The plots are written by `make pictures` (layout/picture.py).
 
 ### Run time
 
-`.ci/run` on a clean clone of f3e3527 took 31 minutes on this machine's 8
-cores (2026-12-22, with one loop simulation outside CI beside it for most
-of the run): about 3 minutes for the build, the tests and
-signoff/core.toml, and 28 minutes for the spec check of
-signoff/mote_null.toml, with 221 minutes of CPU in all. That meets the
-budget of 45 minutes on 8 cores and misses the 200 minutes of CPU. The same
-code is not always that fast here: the project's CI of its landing took 86
-minutes, and a clean clone of 8956c77, which differs from it in documents
-only, 84.5 minutes earlier the same day. With the loop deck at trtol 1 a
-clean clone took 114 minutes that day (73e7712), and 61 and 59 minutes on
-2026-12-21. A clean clone of 83ebff3, which differs from f3e3527 in a
-comment and documents, then took 45.3 minutes and 302 minutes of CPU, with
-the same outside simulation beside it throughout, and read every figure
-within 0.7 ps and 0.006 dB of the 31-minute run. signoff runs eight
+`.ci/run` on a clean clone of 6136e11, with nothing else running, took 32
+minutes on this machine's 8 cores (2026-12-22, 1921 s): about 3 minutes for
+the build, the tests and signoff/core.toml, and 29 minutes for the spec
+check of signoff/mote_null.toml, with 235 minutes of CPU in all. Both
+configurations passed signoff's lock check. That meets the budget of 45
+minutes on 8 cores and misses the 200 minutes of CPU. Its figures are
+within 2.3 ps and 0.003 dB of those above, which come from a clean clone of
+f3e3527 (the same circuits, benches and logic) that took 31 minutes with
+one loop simulation outside CI beside it. The same code is not always that
+fast here: the project's CI of its landing took 86 minutes, a clean clone
+of 8956c77 (documents apart) 84.5 minutes earlier the same day, and a clean
+clone of 83ebff3 45.3 minutes with an outside simulation beside it
+throughout. With the loop deck at trtol 1 a clean clone took 114 minutes
+that day (73e7712), and 61 and 59 minutes on 2026-12-21. signoff runs eight
 simulations at a time, loop points first, so the sixteen loop points take
-two rounds and set the time. Wall time of each run in the 31-minute run:
+two rounds and set the time. Wall time of each run in the 32-minute run:
 
 | bench | runs | minutes each | minutes in all |
 |---|---|---|---|
-| loop | 16 | 7.6 to 9.8 | 142 |
-| early_offset | 30 | 0.7 to 0.9 | 24 |
-| slew_buffer (extracted) | 7 | 3.0 to 3.5 | 23 |
-| early (six trials) | 3 | 4.0 to 4.2 | 12 |
+| loop | 16 | 8.7 to 10.3 | 152 |
+| slew_buffer (extracted) | 7 | 3.1 to 3.8 | 24 |
+| early_offset | 30 | 0.7 to 0.8 | 21 |
 | offset (bisection of 7 steps, 9 runs a sample, CLK held low) | 30 | 0.4 | 12 |
-| delay_line, bias, integrator_flat, slew_servo, ota_ac | 16 | up to 1.1 | 8 |
+| early (six trials) | 3 | 3.7 | 11 |
+| delay_line, bias, integrator_flat, slew_servo, ota_ac | 16 | up to 1.2 | 9 |
 
-A loop point simulates 18.7 us, on one core. In that run each took 7.6 to
-9.8 minutes with eight or nine simulations on 8 cores, within the budget of
-15 minutes; a point at tt with 10.25 pF took 29 minutes alone at trtol 1
+A loop point simulates 18.7 us, on one core. In that run each took 8.7 to
+10.3 minutes with eight simulations on 8 cores, within the budget of 15
+minutes; a point at tt with 10.25 pF took 29 minutes alone at trtol 1
 earlier that day, and 17 minutes on 2026-12-21. Half of a loop's time
 points go to the bias block's clock phases and switched capacitors, which
 CLK drives at 50 MHz, and ngspice holds trtol at 1 for the co-simulated
 logic. The loop deck sets xtrtol to 2, which gives the analog devices their
 own and takes 0.77 of the time points at tt with 10.25 pF. It keeps every
 landing code of the run at trtol 1, but moves the worst skew by up to 4 ps
-at tt and by up to 23 ps at ss_cold (174 against 151 ps with 16 pF); which
-of the two is nearer the converged waveform is not known yet
-(doc/failures.rst, Run time of the loop). Other numerical settings (chgtol,
-xtrtol 3 to 7), device bypass and a CLK without breakpoints moved the skew
-or the landing codes more, and are not used. Clocking the bias block's
-references at CLK/8 is estimated to bring a loop point to about 10 minutes
-on the slow days, but it needs both references redesigned so that they hold
-their output between charge transfers, and that is not done yet.
+at tt, 14 ps at ff_hot and its swapped pairings and 23 ps at ss_cold (174
+against 151 ps with 16 pF); which of the two is nearer the converged
+waveform is not known yet (doc/failures.rst, Run time of the loop). Other
+numerical settings (chgtol, xtrtol 3, 4 and 7), device bypass and a CLK
+without breakpoints moved the skew or the landing codes more, and are not
+used. Clocking the bias block's references at CLK/8 is estimated to bring a
+loop point to about 10 minutes on the slow days, but it needs both
+references redesigned so that they hold their output between charge
+transfers, and that is not done yet.
 
 The pin at tt with 10.25 pF over 4 periods before EN and 4 periods after
-DONE, each less its mean (extracted core; the loop point of the 31-minute
-run above, codes 11 and 7, drawn by tools/demo_plot.tcl as `make demo`
-does):
+DONE, each less its mean (extracted core; the loop point of the clean clone
+of f3e3527 above, codes 11 and 7, drawn by tools/demo_plot.tcl as `make
+demo` does):
 
 ![pin before and after calibration at tt, 10.25 pF](doc/pin_tt.png)
 
